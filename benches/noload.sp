@@ -1,0 +1,43 @@
+halfrail no-load supply current over whole refresh periods
+.include $ROOT/cells/halfrail.sp
+
+.param tstop=3u
+
+* SUPPLIES AND SOURCES
+vvin vin_src 0 {vdd}
+rvin vin_src vin_l 0.2
+lvin vin_l vin 1n
+* 10 Ohm across the lead is its loss above 1 GHz, and it keeps the 1 nH from
+* ringing with the decoupling, which stalls ngspice's step control
+rvin_damp vin_l vin 10
+vvcore vcore_src 0 {vcore}
+rvcore vcore_src vcore 1
+vclk clk_src 0 pulse(0 {vcore} 5n 100p 100p 12.4n 25n)
+rclk clk_src clk 50
+vvref vref_src 0 0.6
+rvref vref_src vref 1k
+* the bias current is drawn from the core supply, so it counts in the rail current
+iibias vcore_src ibias 5u
+ven en_src 0 {vcore}
+ren en_src en 1k
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 {vcore}
+
+xdut vin vcore 0 vout vref ibias clk en trim0 trim1 trim2 trim3 halfrail
+
+* start just under the set point, so the one refresh comes early and the rest
+* of the run is idle
+.ic v(vout)=1.19 v(xdut.xstage.ct)=1.19 v(xdut.xstage.cb)=0
+.options method=gear
+.tran 0.5n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vin) v(vcore) v(xdut.gck) i(vvin) i(vvcore)
+run
+wrdata noload.txt v(vout) v(vin) v(vcore) v(xdut.gck) i(vvin) i(vvcore)
+.endc
+.end

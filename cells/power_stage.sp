@@ -1,0 +1,46 @@
+.subckt power_stage vin vout vss g1 g2 g3 g3s g4
+
+* SWITCHES
+* S1 vin to top plate, 7.5 kOhm um at ss_hot: 11 Ohm
+xs1 ct g1 vin vin sg13_hv_pmos w=660u l=0.4u ng=66 as=128.4p ad=125.4p ps=705.7u pd=685.1u
+* S2 bottom plate to vout, source near 1.2 V: 4.6 kOhm um at ss_hot, 13 Ohm
+xs2 cb g2 vout vss sg13_hv_nmos w=360u l=0.45u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u
+* S3 top plate to vout, same bias as S2, in two segments. The main one is
+* enabled only above about 1.05 V at vout. Below that Cfly can hold nearly
+* all of vin after phase 1, and only the start-up segment (an eighth of S3)
+* may discharge it, so the S4 drop stays small.
+xs3 ct g3 vout vss sg13_hv_nmos w=320u l=0.45u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
+xs3s ct g3s vout vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+* S4 bottom plate to ground, 2.1 kOhm um: 2.3 Ohm. The phase-2 current returns
+* through S4 and its drop is the bottom plate's excursion below ground, so S4
+* is a sixth of the phase-2 resistance.
+xs4 cb g4 vss vss sg13_hv_nmos w=900u l=0.45u ng=90 as=174p ad=171p ps=954.8u pd=934.2u
+
+* FLYING CAPACITOR
+* 25 units of the largest MIM PCell (8 pF), nothing drawn under the plates.
+* The bottom plate faces the substrate, so it goes to cb, the node with the
+* smaller swing.
+xcfly ct cb cap_cmim w=73u l=73u m=25
+* estimate: bottom plate to substrate, 133000 um2 of Metal5 at about 0.0075 fF/um2 plus fringe
+xcfly_bottom_est cb vss cparasitic c=1.2p
+* estimate: straps from the switches to the plates
+xct_wire_est ct vss cparasitic c=0.4p
+xcb_wire_est cb vss cparasitic c=0.4p
+
+* OUTPUT CAPACITOR
+* Unit cell on a 25 um pitch: a 23 x 23 um MIM (0.79 pF) stacked over an hv
+* nMOS decap of two 22 x 10 um fingers (1.85 pF at 1.2 V), so one unit holds
+* 2.64 pF in 625 um2. 3400 units give 9.0 nF in 2.1 mm2.
+xcout_mim cout vss cap_cmim w=23u l=23u m=3400
+xcout_mos vss cout vss vss sg13_hv_nmos w=22u l=10u ng=2 m=3400
+* estimate: the TopMetal2 grid across 1.5 x 1.4 mm of array
+rcout_grid_est vout cout 0.03
+
+* INPUT DECOUPLING
+* 1620 decap units without the MIM (the top metal carries vin), 3.0 nF at 3.3 V.
+* hv pMOS in an n-well tied to vin, gate to ground. The nMOS version with its
+* gate on vin stalled ngspice's step control at switching edges.
+xcin_mos cin vss cin cin sg13_hv_pmos w=22u l=10u ng=2 m=1620
+* estimate: the grid across 1 mm2 of decap
+rcin_grid_est vin cin 0.05
+.ends power_stage

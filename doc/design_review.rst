@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design from the specification and the plan alone.
+Each finding below names a concrete failing case, and each was checked against
+the plan's own numbers before the plan was changed. A second reading of the plan
+added C1 and C2. The status column says what the schematic runs of this
+repository show today; figures and the runs that made them are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 10 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - R1
+     - ss_hot and ss_cold at 2.97 V and 5 mA with the code held from the 25 C trim: most cycles pass, vout dips during the comparator and gate-path latency and the trimmed mean lands 13 to 24 mV low
+     - high
+     - Output resistance under 45 Ohm, comparator under 5 ns and clock-to-switch path under 5 ns at ss, divider flat in frequency, one fixed trim offset
+     - open
+     - regulation bench at every corner, code held (vout_trimmed_min, vout_trimmed_max)
+   * - R2
+     - vcore ramping with en tied to it and vin present: the shifters switch before the comparator is valid and vout runs past 1.30 V
+     - high
+     - The latch takes pass AND en AND bias_ok, bias_ok from a current comparator on the ibias mirror, decision stage powers up in skip, each shifter holds its switch off without vcore
+     - built
+     - vcore_ramp bench (vcore_ramp_peak, vin_alone) at every corner
+   * - R3
+     - No load: one refresh in about 90 us, so a short window reads 33 or 82 uA against a true 36 uA
+     - high
+     - Every mean is taken over whole periods. noload reads an idle window of whole clock periods plus the measured charge of one refresh times the refresh rate
+     - built
+     - noload bench, which prints the reading from two idle windows
+   * - R4
+     - Start-up into 240 Ohm: the ripple is wider than the 48 mV band, so "inside the band from then on" has no answer on the raw waveform
+     - high
+     - Start-up time is taken on a 0.5 us running mean, the peak on the raw waveform
+     - built
+     - regulation bench (startup_time, startup_peak)
+   * - R5
+     - Phase change at ff_cold and tt: S1 and S4 overlap, and S3 leading S4 pulls the bottom plate to 2 Vout - Vin
+     - medium
+     - Drivers interlocked in the vin domain, S3 waits for S4 to conduct, order judged at the device thresholds at the switch gates
+     - built
+     - stage bench (dead_time_min, dead_time_max, s4_before_s3, plate_min)
+   * - R6
+     - en edges inside the high phase and a pass edge at the latch's closing edge give runt pulses
+     - medium
+     - en enters the latch's D input, a metastability filter holds gck low until the latch resolves
+     - built
+     - gate_edges bench (min_p1_width_ns, max_runt_peak_v)
+   * - R7
+     - A complementary self-biased buffer on 1.08 V at ss_cold leaves 40 mV of headroom
+     - medium
+     - Five-transistor self-biased buffer, three devices high
+     - built
+     - comparator bench at ss_cold, comparator_startup
+   * - R8
+     - Start-up at ff_cold into an empty Cfly: vin at the cell dips 0.6 V and rings to 4.0 V
+     - medium
+     - At least 3 nF of input decoupling, soft start if the peaks call for it
+     - open
+     - not yet built: the start-up bench records vout and the plate, not vin at the cell or the hv device peaks
+   * - R9
+     - 9 nF of Cout at real fill does not fit 1.6 mm2
+     - medium
+     - Cout built from a 25 um unit of MIM over hv decap, 3400 units, 2.1 mm2
+     - built
+     - power_stage netlist, regulation at ff_cold and ss_cold; the drawn unit is not built yet
+   * - R10
+     - CI time: regulation, population, model and faults exceed 30 minutes on 8 cores
+     - medium
+     - A CPU budget a bench, corrected from timed runs
+     - open
+     - timed CI run, recorded in doc/budgets.rst
+   * - C1
+     - The phase-2 current returns through S4, so the bottom plate sits at -I R(S4) on every pulse, and at start-up Cfly holds nearly all of vin
+     - high
+     - S4 at a sixth of the phase-2 resistance; S3 split, with only a start-up segment of one ninth until vout passes about 1.05 V (output detector on a divider tap)
+     - built
+     - stage bench (plate_min), regulation bench (plate_min_startup), both at every corner
+   * - C2
+     - A trim at the corner's own core rail and temperature hides the drift between the trim point and use
+     - medium
+     - The trim run is always at 25 C, 3.3 V and vcore 1.2 V with the corner's process and the sample's mismatch; the code is then held at the corner's rail and temperature
+     - built
+     - regulation bench (trim_read at 25 C, 3.3 V, 1.2 V; loads at the corner)

@@ -1,0 +1,1 @@
+"""Measurement, trim and bench scripts for the halfrail converter."""

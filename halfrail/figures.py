@@ -1,0 +1,290 @@
+"""Figures of the halfrail benches, read from the tables that the decks write.
+
+Every mean, ripple and efficiency is taken over whole pulse periods, from one
+rising edge of the gated clock to a later one.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from halfrail import waves
+from halfrail.waves import MeasureError
+
+BAND = (1.176, 1.224)
+RUNNING_MEAN_S = 0.5e-6
+
+
+def pulse_window(table, start, stop, level):
+    time = waves.column(table, "time")
+    edges = waves.rising_edges(time, waves.column(table, "v(xdut.gck)"), level)
+    return waves.whole_periods(edges, start, stop), len(edges)
+
+
+def regulation(table, start, stop, level):
+    """Mean output and ripple over whole pulse periods inside [start, stop]."""
+    (first, last), _ = pulse_window(table, start, stop, level)
+    time = waves.column(table, "time")
+    vout = waves.column(table, "v(vout)")
+    return {
+        "vout_v": waves.mean(time, vout, first, last),
+        "ripple_mv": 1e3 * waves.peak_to_peak(time, vout, first, last),
+    }
+
+
+def efficiency(table, start, stop, level, load_a):
+    """Output power over the power drawn from vin and vcore, in percent."""
+    (first, last), _ = pulse_window(table, start, stop, level)
+    if load_a <= 0:
+        raise MeasureError("efficiency needs a positive load")
+    time = waves.column(table, "time")
+    power_out = waves.mean(time, waves.column(table, "v(vout)") * load_a, first, last)
+    power_in = 0.0
+    for rail, source in (("v(vin)", "i(vvin)"), ("v(vcore)", "i(vvcore)")):
+        # a source delivering power carries negative current in ngspice
+        drawn = -waves.column(table, rail) * waves.column(table, source)
+        power_in += waves.mean(time, drawn, first, last)
+    if power_in <= 0:
+        raise MeasureError("no power drawn from the rails")
+    return {"efficiency_pct": 100.0 * power_out / power_in}
+
+
+def startup(table, enable_time):
+    """Time from enable until a 0.5 us running mean enters the band for good, and the peak."""
+    time = waves.column(table, "time")
+    vout = waves.column(table, "v(vout)")
+    after = time >= enable_time
+    if after.sum() < 2:
+        raise MeasureError("no samples after the enable edge")
+    mean_time, mean_vout = waves.running_mean(time, vout, RUNNING_MEAN_S)
+    settled = waves.settle_time(mean_time, mean_vout, *BAND)
+    if not np.isfinite(settled):
+        raise MeasureError("the running mean is outside the band at the end of the run")
+    return {
+        "startup_us": 1e6 * (settled - enable_time),
+        "startup_peak_v": float(vout[after].max()),
+    }
+
+
+def on_intervals(time, margin):
+    """Intervals where margin > 0, ends interpolated; runs that touch the ends are cut there."""
+    on = margin > 0
+    change = np.nonzero(on[1:] != on[:-1])[0]
+    crossings = time[change] + (0 - margin[change]) / (margin[change + 1] - margin[change]) * (
+        time[change + 1] - time[change])
+    edges = list(crossings)
+    if on[0]:
+        edges.insert(0, time[0])
+    if on[-1]:
+        edges.append(time[-1])
+    return list(zip(edges[0::2], edges[1::2]))
+
+
+# thresholds at the switch gates: S1 on below vin - 0.5 V, S2 and both S3 segments on above
+# vout + 0.9 V, S4 on above 0.4 V
+def switch_margins(table):
+    vin = waves.column(table, "v(vin)")
+    vout = waves.column(table, "v(vout)")
+    return {
+        "s1": (vin - 0.5) - waves.column(table, "v(xdut.g1)"),
+        "s2": waves.column(table, "v(xdut.g2)") - (vout + 0.9),
+        "s3": waves.column(table, "v(xdut.g3)") - (vout + 0.9),
+        "s3s": waves.column(table, "v(xdut.g3s)") - (vout + 0.9),
+        "s4": waves.column(table, "v(xdut.g4)") - 0.4,
+    }
+
+
+def dead_times(time, intervals, start, stop, first=("s1", "s2"), second=("s3", "s3s", "s4")):
+    """Gaps between the last switch of one phase turning off and the first of the other turning on.
+
+    Negative values are overlap. Returns the gaps and, for each entry into the
+    second phase, how long S4 conducted before S3.
+    """
+    # each phase change is keyed by the last turn-off of the leaving phase
+    changes = {}
+    s4_leads = []
+    for leaving, entering in ((first, second), (second, first)):
+        for switch in entering:
+            for on_start, _ in intervals[switch]:
+                if not start <= on_start <= stop:
+                    continue
+                ends = [end for other in leaving for (_, end) in intervals[other]
+                        if end <= on_start + 5e-9 and end >= on_start - 20e-9]
+                if ends:
+                    last_off = max(ends)
+                    key = round(last_off * 1e12)
+                    changes[key] = min(changes.get(key, np.inf), on_start - last_off)
+    gaps = list(changes.values())
+    for segment in ("s3", "s3s"):
+        for on_start, _ in intervals[segment]:
+            if start <= on_start <= stop:
+                before = [begin for begin, _ in intervals["s4"] if begin <= on_start + 5e-9]
+                s4_leads.append(on_start - max(before) if before else -np.inf)
+    if not gaps:
+        raise MeasureError("no phase change between start and stop")
+    return gaps, s4_leads
+
+
+def settled_mean(time, values, edges):
+    """Final value of a mean still settling exponentially, from three equal runs of periods.
+
+    Aitken's extrapolation of the three window means; it falls back to the
+    last window when the means no longer move.
+    """
+    count = (len(edges) - 1) // 3
+    if count < 1:
+        raise MeasureError("settled_mean needs at least four pulse edges")
+    means = [waves.mean(time, values, edges[k * count], edges[(k + 1) * count]) for k in range(3)]
+    first_step = means[1] - means[0]
+    second_step = means[2] - means[1]
+    curvature = second_step - first_step
+    if abs(second_step) < 1e-6 or abs(curvature) < 1e-9 or abs(second_step) >= abs(first_step):
+        return means[2]
+    return means[2] - second_step ** 2 / curvature
+
+
+def stage(table, start, stop, level, load_a):
+    """Output resistance with every cycle passed, and order and dead time at the switch gates."""
+    (first, last), pulses = pulse_window(table, start, stop, level)
+    time = waves.column(table, "time")
+    edges = [e for e in waves.rising_edges(time, waves.column(table, "v(xdut.gck)"), level)
+             if first <= e <= last]
+    vout = settled_mean(time, waves.column(table, "v(vout)"), edges)
+    vin = waves.mean(time, waves.column(table, "v(vin)"), first, last)
+    if load_a <= 0:
+        raise MeasureError("output resistance needs a positive load")
+    intervals = {name: on_intervals(time, margin) for name, margin in switch_margins(table).items()}
+    gaps, s4_leads = dead_times(time, intervals, first, last)
+    cb = waves.span(time, waves.column(table, "v(xdut.xstage.cb)"), first, last)[1]
+    periods = len([e for e in waves.rising_edges(time, waves.column(table, "v(xdut.gck)"), level)
+                   if first <= e < last])
+    charge = waves.mean(time, -waves.column(table, "i(vvin)"), first, last) * (last - first)
+    return {
+        "rout_ohm": (vin / 2 - vout) / load_a,
+        "dead_min_ns": 1e9 * min(gaps),
+        "dead_max_ns": 1e9 * max(gaps),
+        "s4_lead_min_ns": 1e9 * min(s4_leads),
+        "cb_min_v": float(cb.min()),
+        "input_charge_pc": 1e12 * charge / periods,
+    }
+
+
+def refresh_starts(edges, gap):
+    """First edge of each burst of pulses; bursts are more than gap apart."""
+    starts = []
+    for edge in edges:
+        if not starts or edge - last > gap:
+            starts.append(edge)
+        last = edge
+    return starts
+
+
+def noload(table, level, period=25e-9):
+    """Supply current of both rails at no load, from an idle window and one refresh.
+
+    A refresh every 90 us or so is too rare to simulate edge to edge, so the
+    average is the idle current plus the input charge of one refresh times the
+    refresh rate. The rate is the droop of vout between refreshes over the rise
+    that one refresh gives. The idle current is read over two windows of whole
+    clock periods, and both readings are given.
+    """
+    time = waves.column(table, "time")
+    vout = waves.column(table, "v(vout)")
+    current = -(waves.column(table, "i(vvin)") + waves.column(table, "i(vvcore)"))
+    edges = waves.rising_edges(time, waves.column(table, "v(xdut.gck)"), level)
+    starts = refresh_starts(edges, 1e-6)
+    if len(starts) != 1:
+        raise MeasureError(f"{len(starts)} refreshes; the bench expects exactly one")
+    burst = [edge for edge in edges if edge >= starts[0]]
+    before, after = burst[0] - 2 * period, burst[-1] + 8 * period
+    if not BAND[0] - 0.05 < np.interp(before, time, vout) < BAND[1]:
+        raise MeasureError("the refresh does not start from regulation")
+    idle_stop = time[-1] - period
+    cycles = int((idle_stop - after) / period) // 2
+    if cycles < 20:
+        raise MeasureError("idle window shorter than 40 clock periods")
+    middle = after + cycles * period
+    windows = [(after, middle), (middle, middle + cycles * period)]
+
+    # droop by a straight-line fit over the whole idle window
+    idle = (time >= after) & (time <= windows[-1][1])
+    slope = np.polyfit(time[idle], vout[idle], 1)[0]
+    if slope >= 0:
+        raise MeasureError("vout does not droop between refreshes")
+    rise = (np.interp(after, time, vout) - np.interp(before, time, vout)
+            - slope * (after - before))
+    if rise <= 0:
+        raise MeasureError("the refresh did not raise vout")
+    refresh_period = rise / -slope
+
+    readings = []
+    for start, stop in windows:
+        idle_current = waves.mean(time, current, start, stop)
+        charge = waves.mean(time, current - idle_current, before, after) * (after - before)
+        readings.append(idle_current + charge / refresh_period)
+    return {
+        "current_ua": 1e6 * max(readings),
+        "current_other_window_ua": 1e6 * min(readings),
+        "idle_ua": 1e6 * waves.mean(time, current, *windows[0]),
+        "refresh_charge_pc": 1e12 * waves.mean(time, current, before, after) * (after - before),
+        "refresh_period_us": 1e6 * refresh_period,
+    }
+
+
+def undershoot(table, step_time, level):
+    """Mean output over whole periods before the load step, less the lowest output after it."""
+    time = waves.column(table, "time")
+    vout = waves.column(table, "v(vout)")
+    edges = waves.rising_edges(time, waves.column(table, "v(xdut.gck)"), level)
+    first, last = waves.whole_periods(edges, 0.0, step_time)
+    before = waves.mean(time, vout, first, last)
+    after = vout[time >= step_time]
+    if len(after) < 2:
+        raise MeasureError("no samples after the load step")
+    return {"undershoot_mv": 1e3 * (before - float(after.min())), "vout_before_v": before}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["regulation", "efficiency", "startup", "stage",
+                                         "noload", "undershoot"])
+    parser.add_argument("--step", type=float, default=0.0, help="load step time, s")
+    parser.add_argument("table", help="wrdata file, relative to $SIGNOFF_DIR if set")
+    parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--stop", type=float, default=float("inf"))
+    parser.add_argument("--level", type=float, default=0.6, help="gck threshold, V")
+    parser.add_argument("--load", type=float, default=0.0, help="load current, A")
+    parser.add_argument("--enable", type=float, default=0.0, help="enable edge, s")
+    args = parser.parse_args(argv)
+
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table)
+    try:
+        table = waves.read_table(path)
+        if args.kind == "regulation":
+            figures = regulation(table, args.start, args.stop, args.level)
+        elif args.kind == "efficiency":
+            figures = efficiency(table, args.start, args.stop, args.level, args.load)
+        elif args.kind == "noload":
+            figures = noload(table, args.level)
+        elif args.kind == "undershoot":
+            figures = undershoot(table, args.step, args.level)
+        elif args.kind == "stage":
+            figures = stage(table, args.start, args.stop, args.level, args.load)
+        else:
+            figures = startup(table, args.enable)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+import numpy as np
+import pytest
+
+from halfrail import figures
+from halfrail.waves import MeasureError
+
+
+def loop_table(load=1e-3, vin=3.3, iin=-2e-3, vcore=1.2, icore=-0.1e-3):
+    """Triangle ripple of 40 mV peak to peak about 1.2 V, one pulse each 100 ns."""
+    time = np.linspace(0, 1e-6, 100001)
+    phase = (time % 100e-9) / 100e-9
+    vout = 1.18 + 0.04 * (1 - np.abs(2 * phase - 1))
+    gck = np.where(phase < 0.125, 1.2, 0.0)
+    ones = np.ones_like(time)
+    return {"time": time, "v(vout)": vout, "v(xdut.gck)": gck,
+            "v(vin)": vin * ones, "i(vvin)": iin * ones,
+            "v(vcore)": vcore * ones, "i(vvcore)": icore * ones}
+
+
+def test_regulation_known_triangle():
+    result = figures.regulation(loop_table(), 0.1e-6, 0.95e-6, 0.6)
+    assert result["vout_v"] == pytest.approx(1.2, abs=1e-5)
+    assert result["ripple_mv"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_regulation_needs_two_pulses():
+    with pytest.raises(MeasureError):
+        figures.regulation(loop_table(), 0.1e-6, 0.15e-6, 0.6)
+
+
+def test_efficiency_known_powers():
+    # 1.2 V x 5 mA out, 3.3 V x 2 mA + 1.2 V x 0.1 mA in
+    result = figures.efficiency(loop_table(), 0.1e-6, 0.95e-6, 0.6, 5e-3)
+    assert result["efficiency_pct"] == pytest.approx(100 * 6.0 / 6.72, rel=1e-4)
+
+
+def test_efficiency_refuses_sign_swap():
+    with pytest.raises(MeasureError):
+        figures.efficiency(loop_table(iin=2e-3, icore=0.1e-3), 0.1e-6, 0.95e-6, 0.6, 5e-3)
+
+
+def test_startup_step_and_peak():
+    time = np.linspace(0, 4e-6, 40001)
+    vout = np.where(time >= 1e-6, 1.2, 0.0)
+    vout[(time > 1.1e-6) & (time < 1.12e-6)] = 1.27
+    table = {"time": time, "v(vout)": vout}
+    result = figures.startup(table, 0.2e-6)
+    # 1.2 (t - 1 us) + 0.07 V x 0.02 us = 1.176 V x 0.5 us gives t = 1.4888 us
+    assert result["startup_us"] == pytest.approx(1.4888 - 0.2, abs=0.002)
+    assert result["startup_peak_v"] == pytest.approx(1.27)
+
+
+def test_startup_never_settles():
+    time = np.linspace(0, 4e-6, 4001)
+    table = {"time": time, "v(vout)": 1.1 * np.ones_like(time)}
+    with pytest.raises(MeasureError):
+        figures.startup(table, 0.2e-6)
+
+
+def test_main_fails_on_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["regulation", "none.txt"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_settled_mean_extrapolates_exponential():
+    time = np.linspace(0, 1.2e-6, 120001)
+    values = 1.25 + 0.05 * np.exp(-time / 400e-9) + 0.01 * np.sin(2 * np.pi * 40e6 * time)
+    edges = list(np.arange(0.3e-6, 1.2e-6 + 1e-12, 25e-9))
+    assert figures.settled_mean(time, values, edges) == pytest.approx(1.25, abs=2e-4)
+    # a rising approach from below gives the same final value
+    rising = 1.25 - 0.05 * np.exp(-time / 400e-9)
+    assert figures.settled_mean(time, rising, edges) == pytest.approx(1.25, abs=2e-4)
+
+
+def stage_table(overlap=0.0):
+    """Phase 1 from 0 to 11 ns, phase 2 from 13 ns to 24 ns, each 25 ns; S4 leads S3 by 0.5 ns and its start-up segment by 0.8 ns."""
+    time = np.linspace(0, 500e-9, 50001)
+    phase = time % 25e-9
+    high = 3.3
+    on1 = (phase >= 0) & (phase < 11e-9 + overlap)
+    on4 = (phase >= 13e-9 - overlap) & (phase < 24e-9)
+    on3 = (phase >= 13.5e-9 - overlap) & (phase < 24e-9)
+    on3s = (phase >= 13.8e-9 - overlap) & (phase < 24e-9)
+    ones = np.ones_like(time)
+    return {"time": time, "v(vin)": high * ones, "v(vout)": 1.2 * ones,
+            "v(xdut.g1)": np.where(on1, 0.0, high), "v(xdut.g2)": np.where(on1, high, 0.0),
+            "v(xdut.g3)": np.where(on3, high, 0.0), "v(xdut.g4)": np.where(on4, high, 0.0),
+            "v(xdut.g3s)": np.where(on3s, high, 0.0),
+            "v(xdut.gck)": np.where(on1, 1.2, 0.0), "v(xdut.xstage.cb)": -0.1 * on4,
+            "i(vvin)": -2e-3 * ones}
+
+
+def test_stage_dead_time_and_order():
+    result = figures.stage(stage_table(), 50e-9, 450e-9, 0.6, 5e-3)
+    assert result["dead_min_ns"] == pytest.approx(1.0, abs=0.05)   # 24 -> 25 ns
+    assert result["dead_max_ns"] == pytest.approx(2.0, abs=0.05)   # 11 -> 13 ns
+    assert result["s4_lead_min_ns"] == pytest.approx(0.5, abs=0.05)
+    assert result["cb_min_v"] == pytest.approx(-0.1)
+    assert result["rout_ohm"] == pytest.approx((1.65 - 1.2) / 5e-3, rel=1e-3)
+    assert result["input_charge_pc"] == pytest.approx(2e-3 * 25e-9 * 1e12, rel=1e-3)
+
+
+def test_stage_overlap_is_negative_dead_time():
+    result = figures.stage(stage_table(overlap=2.5e-9), 50e-9, 450e-9, 0.6, 5e-3)
+    assert result["dead_min_ns"] < -0.5
+
+
+def noload_table(pulses=(0.1e-6,)):
+    """Idle current 40 uA with a clock-period square wave, one refresh of 100 pC
+    that lifts vout by 40 mV, and a droop of 0.5 mV/us."""
+    time = np.arange(0, 3e-6, 0.5e-9)
+    vout = 1.19 - 500.0 * time
+    current = np.where(((time - 5e-9) % 25e-9) < 12.5e-9, 50e-6, 30e-6)
+    gck = np.zeros_like(time)
+    for start in pulses:
+        vout += np.clip((time - start) / 25e-9, 0, 1) * 0.04
+        current += np.where((time >= start) & (time < start + 20e-9), 5e-3, 0.0)
+        gck += np.where((time >= start) & (time < start + 12.5e-9), 1.2, 0.0)
+    return {"time": time, "v(vout)": vout, "v(xdut.gck)": gck,
+            "i(vvin)": -0.75 * current, "i(vvcore)": -0.25 * current}
+
+
+def test_noload_idle_plus_refresh_rate():
+    result = figures.noload(noload_table(), 0.6)
+    # 40 uA idle, plus 100 pC every 40 mV / 0.5 mV/us = 80 us
+    assert result["refresh_period_us"] == pytest.approx(80.0, rel=0.01)
+    assert result["current_ua"] == pytest.approx(41.25, abs=0.05)
+    assert result["current_other_window_ua"] == pytest.approx(41.25, abs=0.05)
+    # 100 pC of refresh plus 40 uA over the 250 ns window around it
+    assert result["refresh_charge_pc"] == pytest.approx(110.0, rel=0.01)
+
+
+def test_noload_needs_exactly_one_refresh():
+    with pytest.raises(MeasureError):
+        figures.noload(noload_table(pulses=()), 0.6)
+    with pytest.raises(MeasureError):
+        figures.noload(noload_table(pulses=(0.1e-6, 2.0e-6)), 0.6)
+
+
+def test_undershoot_both_orders():
+    time = np.linspace(0, 3e-6, 30001)
+    gck = np.where((time % 0.5e-6) < 12.5e-9, 1.2, 0.0)
+    vout = 1.2 + 0.0 * time
+    vout[(time > 2.2e-6) & (time < 2.3e-6)] = 1.13
+    vout[(time > 2.5e-6) & (time < 2.6e-6)] = 1.15
+    table = {"time": time, "v(vout)": vout, "v(xdut.gck)": gck}
+    assert figures.undershoot(table, 2e-6, 0.6)["undershoot_mv"] == pytest.approx(70.0, abs=0.5)
+    vout2 = vout.copy()
+    vout2[(time > 2.2e-6) & (time < 2.3e-6)] = 1.15
+    vout2[(time > 2.5e-6) & (time < 2.6e-6)] = 1.13
+    table["v(vout)"] = vout2
+    assert figures.undershoot(table, 2e-6, 0.6)["undershoot_mv"] == pytest.approx(70.0, abs=0.5)
+
+
+def test_noload_refuses_a_start_from_far_below():
+    table = noload_table()
+    table["v(vout)"] = table["v(vout)"] - 0.5
+    with pytest.raises(MeasureError):
+        figures.noload(table, 0.6)

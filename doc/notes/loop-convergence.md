@@ -1,0 +1,18 @@
+# Operating point and time step failures in the whole loop
+
+## Symptom
+
+- At vin 3.63 V (noload) and at 3.4 and 3.6 V in a sweep, ngspice's operating point failed in gmin and source stepping and fell back to a transient operating point, which ignored the .ic on vout. The noload run then started from 0.57 V, and its first burst of pulses was read as a refresh.
+- Loop, loadstep, vcore_ramp and regulation runs stopped with "Timestep too small ... trouble with node vin_l" near a pulse, at different times for different options.
+
+## Cause
+
+The input decoupling. With the 3 nF nMOS decap (gate on vin) replaced by a MIM, or by an hv pMOS decap in an n-well tied to vin with its gate on ground, a mismatch run that had stopped at 0.35 us ran through, while a split of the nMOS decap into four parts, a 0.01 nH lead, body ties of the divider to ground and a MIM in place of the output decap all still stopped (plain ngspice on copies of the failing regulation run, tt sample 1, 5 mA). Why the nMOS decap upsets the step control was not found. The operating point failures at 3.4 to 3.63 V are a separate weakness of the latches in the circuit.
+
+## Fix
+
+- The input decoupling is an hv pMOS decap in an n-well on vin, gate to ground, with the same unit and count.
+- The lead model is 1 nH with 10 Ohm across it, which changes its impedance only above about 1.6 GHz.
+- The operating point gets itl1=1000 and rshunt=1e12 (1 TOhm from every node, picoamperes in all), and the time step vntol=1e-5 and abstol=1e-10, set once in signoff/halfrail.toml.
+- The regulation bench repeats a run that stops on the time step once with reltol=1e-4 (which ran through in every case tried, at twice the CPU time) and prints how many runs it repeated.
+- noload refuses a refresh that does not start from regulation, so a run that starts elsewhere fails instead of giving a figure.
