@@ -30,7 +30,9 @@ xdut vin vcore 0 vout vref ibias clk en trim0 trim1 trim2 trim3 halfrail
 iload vout 0 pwl(0 0.5m {tstep} 0.5m {tstep+100n} 5m)
 
 .ic v(vout)=1.19 v(xdut.xstage.ct)=1.19 v(xdut.xstage.cb)=0
-.options method=gear
+* a tighter tolerance than the loop's, which lets these runs past the
+* switching edges where ngspice's step control stalls (doc/notes/loop-convergence.md)
+.options method=gear reltol=1e-4
 .tran 0.5n {tstop}
 
 .control

@@ -32,7 +32,9 @@ vnone none_src 0 0
 xfast vin_src fast_src vref_src clk_unit vout_fast ramp_case
 xnone vin_src none_src vref_src clk_unit vout_none ramp_case
 
-.options method=gear
+* a tighter tolerance than the loop's, which lets these runs past the
+* switching edges where ngspice's step control stalls (doc/notes/loop-convergence.md)
+.options method=gear reltol=1e-4
 .tran 1n {tstop}
 
 .control

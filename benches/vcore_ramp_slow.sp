@@ -28,7 +28,9 @@ vclk clk_unit 0 pulse(0 1 5n 100p 100p 12.4n 25n)
 vslow slow_src 0 pwl(0 0 0.5u 0 10.5u {vcore})
 xslow vin_src slow_src vref_src clk_unit vout_slow ramp_case
 
-.options method=gear
+* a tighter tolerance than the loop's, which lets these runs past the
+* switching edges where ngspice's step control stalls (doc/notes/loop-convergence.md)
+.options method=gear reltol=1e-4
 .tran 1n {tstop}
 
 .control

@@ -20,44 +20,44 @@ repository show today; figures and the runs that made them are in the README.
    * - R1
      - ss_hot and ss_cold at 2.97 V and 5 mA with the code held from the 25 C trim: most cycles pass, vout dips during the comparator and gate-path latency and the trimmed mean lands 13 to 24 mV low
      - high
-     - Output resistance under 45 Ohm, comparator under 5 ns and clock-to-switch path under 5 ns at ss, divider flat in frequency, one fixed trim offset
-     - open
+     - Output resistance under 45 Ohm, comparator under 5 ns and clock-to-switch path under 5 ns at ss, divider flat in frequency, one fixed trim offset (+3 mV)
+     - open: 41 Ohm and 4.7 ns at ss; trimmed means 1.178 to 1.208 V where the runs finish, ff_cold does not finish
      - regulation bench at every corner, code held (vout_trimmed_min, vout_trimmed_max)
    * - R2
      - vcore ramping with en tied to it and vin present: the shifters switch before the comparator is valid and vout runs past 1.30 V
      - high
      - The latch takes pass AND en AND bias_ok, bias_ok from a current comparator on the ibias mirror, decision stage powers up in skip, each shifter holds its switch off without vcore
-     - built
+     - open: peaks 1.227 and 1.244 V at ss_hot, other corners stop on the solver
      - vcore_ramp bench (vcore_ramp_peak, vin_alone) at every corner
    * - R3
      - No load: one refresh in about 90 us, so a short window reads 33 or 82 uA against a true 36 uA
      - high
      - Every mean is taken over whole periods. noload reads an idle window of whole clock periods plus the measured charge of one refresh times the refresh rate
-     - built
+     - fixed: 38.33 and 38.28 uA from two windows
      - noload bench, which prints the reading from two idle windows
    * - R4
      - Start-up into 240 Ohm: the ripple is wider than the 48 mV band, so "inside the band from then on" has no answer on the raw waveform
      - high
      - Start-up time is taken on a 0.5 us running mean, the peak on the raw waveform
-     - built
+     - built; tt settles in 1.13 us, ss stalls (doc/notes/startup-segment-stall.md)
      - regulation bench (startup_time, startup_peak)
    * - R5
      - Phase change at ff_cold and tt: S1 and S4 overlap, and S3 leading S4 pulls the bottom plate to 2 Vout - Vin
      - medium
      - Drivers interlocked in the vin domain, S3 waits for S4 to conduct, order judged at the device thresholds at the switch gates
-     - built
+     - fixed: dead time 0.40 to 1.26 ns, S4 leads by at least 0.49 ns, every corner
      - stage bench (dead_time_min, dead_time_max, s4_before_s3, plate_min)
    * - R6
      - en edges inside the high phase and a pass edge at the latch's closing edge give runt pulses
      - medium
      - en enters the latch's D input, a metastability filter holds gck low until the latch resolves
-     - built
+     - fixed: no runt above 0.8 mV, narrowest phase 11.6 ns; a balanced latch can still delay gck by about 1 ns at ss_cold
      - gate_edges bench (min_p1_width_ns, max_runt_peak_v)
    * - R7
      - A complementary self-biased buffer on 1.08 V at ss_cold leaves 40 mV of headroom
      - medium
      - Five-transistor self-biased buffer, three devices high
-     - built
+     - fixed: 4.74 ns at ss_cold, settles 0.09 us after the ramp starts
      - comparator bench at ss_cold, comparator_startup
    * - R8
      - Start-up at ff_cold into an empty Cfly: vin at the cell dips 0.6 V and rings to 4.0 V
@@ -75,17 +75,17 @@ repository show today; figures and the runs that made them are in the README.
      - CI time: regulation, population, model and faults exceed 30 minutes on 8 cores
      - medium
      - A CPU budget a bench, corrected from timed runs
-     - open
-     - timed CI run, recorded in doc/budgets.rst
+     - open: 33.5 min on 8 cores
+     - timed signoff run, doc/budgets.rst
    * - C1
      - The phase-2 current returns through S4, so the bottom plate sits at -I R(S4) on every pulse, and at start-up Cfly holds nearly all of vin
      - high
      - S4 at a sixth of the phase-2 resistance; S3 split, with only a start-up segment of one ninth until vout passes about 1.05 V (output detector on a divider tap)
-     - built
+     - open: plate -0.134 to -0.159 V wherever the runs finish, but the start-up segment stalls into 240 Ohm at ss
      - stage bench (plate_min), regulation bench (plate_min_startup), both at every corner
    * - C2
      - A trim at the corner's own core rail and temperature hides the drift between the trim point and use
      - medium
      - The trim run is always at 25 C, 3.3 V and vcore 1.2 V with the corner's process and the sample's mismatch; the code is then held at the corner's rail and temperature
-     - built
+     - fixed in the regulation bench; the population bench is not built
      - regulation bench (trim_read at 25 C, 3.3 V, 1.2 V; loads at the corner)

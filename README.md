@@ -21,9 +21,30 @@ The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.64 pF i
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Result, worst corner (schematic) | Status |
+|---|---|---|---|
+| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1777 V (ss_hot, 5 mA) to 1.2078 V (tt, 0.5 mA); ff_cold not finished | open |
+| Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1859 to 1.2079 V (samples 1 and 3); sample 2 not finished | open |
+| Ripple, 0.5 to 5 mA | at most 100 mV | 60.4 mV (tt); ff_cold read 83 mV before its run stopped | open |
+| Efficiency, 3.3 V, 5 mA | at least 55% | 60.0% (ss_hot), 63.4% at tt; ff_cold not finished | open |
+| No-load current, 3.63 V, tt | at most 80 uA | 38.3 uA | met |
+| Undershoot, 0.5 to 5 mA step | at most 100 mV | 45.7 mV (ss_hot); tt and ff_cold not finished | open |
+| Start-up into 5 mA | within 5 us, at most 1.30 V | 1.13 us and 1.220 V at tt; stalls at 0.90 V (ss_hot) and 1.03 V (ss_cold) | open |
+| Stage output resistance, ss_hot | at most 60 Ohm | 41.2 Ohm | met |
+| Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.222 V (tt), 1.211 V (ss_cold); ss_hot and ff_cold not finished | met at tt, open |
+| Comparator start-up | at most 1 us | 0.093 us (ss_cold) | met |
+| Model agreement, trim population | 10 mV, 24 mV | model and population not built | open |
+| Dead time at the switch gates (own) | 0.3 to 1.5 ns | 0.40 (ff_cold) to 1.26 ns (ss_hot) | met |
+| Bottom plate, every cycle passed (own) | at least -0.3 V | -0.156 V (ss_cold) | met |
+| Bottom plate at start-up (own) | at least -0.3 V | -0.159 V (ss_cold); ff_cold not finished | open |
+| Comparator delay, 5 mV (own) | at most 5 ns | 4.74 ns (ss_cold) | met |
+| Comparator hysteresis at fb (own) | 3 to 6 mV | 3.95 to 4.25 mV | met |
+| No runt on gck, pass and en swept (own) | at most 0.1 V | 0.8 mV | met |
+| vcore ramp, en tied to vcore (own) | at most 1.30 V | 1.227 V (100 ns) and 1.244 V (10 us) at ss_hot; other corners not finished | open |
 
-Every figure above is from the schematic (no layout is drawn yet), with estimated wire loads, junction areas and the flying capacitor's bottom-plate capacitance. RESULTS_SOURCE
+"Not finished" means that ngspice stopped that run with a time-step failure (doc/notes/loop-convergence.md). Every open row is listed in signoff/pending with its reason.
+
+Every figure above is from the schematic (no layout is drawn yet), with estimated wire loads, junction areas and the flying capacitor's bottom-plate capacitance. The figures come from `signoff run signoff/halfrail.toml` on the commit that added signoff/pending, at the four locked corners, and for the mismatch rows at tt with seeds 1 to 3.
 
 ## Set-up and use
 

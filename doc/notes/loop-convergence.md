@@ -14,5 +14,5 @@ The input decoupling. With the 3 nF nMOS decap (gate on vin) replaced by a MIM, 
 - The input decoupling is an hv pMOS decap in an n-well on vin, gate to ground, with the same unit and count.
 - The lead model is 1 nH with 10 Ohm across it, which changes its impedance only above about 1.6 GHz.
 - The operating point gets itl1=1000 and rshunt=1e12 (1 TOhm from every node, picoamperes in all), and the time step vntol=1e-5 and abstol=1e-10, set once in signoff/halfrail.toml.
-- The regulation bench repeats a run that stops on the time step once with reltol=1e-4 (which ran through in every case tried, at twice the CPU time) and prints how many runs it repeated.
+- The loadstep and vcore_ramp decks run with reltol=1e-4. The regulation bench repeats a run that stops on the time step once with reltol=1e-4 (at twice the CPU time; it ran through in most cases tried, but not in two of the regulation runs at ff_cold and sample 2) and prints how many runs it repeated.
 - noload refuses a refresh that does not start from regulation, so a run that starts elsewhere fails instead of giving a figure.
