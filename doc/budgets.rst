@@ -20,10 +20,14 @@ ngspice run on one thread.
      - 8 min
      - 25 to 35 min a corner or sample; the start-up run alone takes 10 min
      - signoff run, all seven corner and sample runs
-   * - loadstep (3 us)
+   * - loadstep (3 us, reltol 1e-4)
      - 1 min
-     - about 3 min
-     - plain ngspice copy of the tt run
+     - about 6 min
+     - CI run, four corners
+   * - vcore_ramp (two copies, 4 us) and vcore_ramp_slow (12.5 us), reltol 1e-4
+     - none
+     - 15 min and up to 30 min a corner
+     - CI run
    * - noload (one refresh and an idle window, 3 us)
      - 4 min
      - about 2 min
@@ -38,8 +42,8 @@ ngspice run on one thread.
      - signoff sim, four corners
    * - whole signoff run
      - 30 min
-     - 33.5 min wall, 231 CPU minutes
-     - signoff run signoff/halfrail.toml before the CI run
+     - 33.5 min wall and 231 CPU minutes; 46 min in CI, where the load step and core-rail ramp decks run at reltol 1e-4
+     - signoff run signoff/halfrail.toml, then .ci/run on a clean clone
 
 We corrected the plan in two places. A 5 us loop with the first divider took
 6 min 45 s, because ngspice spends most of each iteration on the static devices

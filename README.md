@@ -23,12 +23,12 @@ The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.64 pF i
 
 | Row | Limit | Result, worst corner (schematic) | Status |
 |---|---|---|---|
-| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1777 V (ss_hot, 5 mA) to 1.2078 V (tt, 0.5 mA); ff_cold not finished | open |
+| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1777 V (ss_hot, 5 mA) to 1.2078 V (tt, 0.5 mA); ss figures not judged, ff_cold not finished | open |
 | Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1859 to 1.2079 V (samples 1 and 3); sample 2 not finished | open |
-| Ripple, 0.5 to 5 mA | at most 100 mV | 60.4 mV (tt); ff_cold read 83 mV before its run stopped | open |
+| Ripple, 0.5 to 5 mA | at most 100 mV | 60.4 mV (tt), 54.4 mV (ss_hot); ff_cold read 83 mV before its run stopped | open |
 | Efficiency, 3.3 V, 5 mA | at least 55% | 60.0% (ss_hot), 63.4% at tt; ff_cold not finished | open |
 | No-load current, 3.63 V, tt | at most 80 uA | 38.3 uA | met |
-| Undershoot, 0.5 to 5 mA step | at most 100 mV | 45.7 mV (ss_hot); tt and ff_cold not finished | open |
+| Undershoot, 0.5 to 5 mA step | at most 100 mV | 60.6 mV (ff_cold), 52.8 mV at tt | met |
 | Start-up into 5 mA | within 5 us, at most 1.30 V | 1.13 us and 1.220 V at tt; stalls at 0.90 V (ss_hot) and 1.03 V (ss_cold) | open |
 | Stage output resistance, ss_hot | at most 60 Ohm | 41.2 Ohm | met |
 | Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.222 V (tt), 1.211 V (ss_cold); ss_hot and ff_cold not finished | met at tt, open |
@@ -36,15 +36,17 @@ The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.64 pF i
 | Model agreement, trim population | 10 mV, 24 mV | model and population not built | open |
 | Dead time at the switch gates (own) | 0.3 to 1.5 ns | 0.40 (ff_cold) to 1.26 ns (ss_hot) | met |
 | Bottom plate, every cycle passed (own) | at least -0.3 V | -0.156 V (ss_cold) | met |
-| Bottom plate at start-up (own) | at least -0.3 V | -0.159 V (ss_cold); ff_cold not finished | open |
+| Bottom plate at start-up (own) | at least -0.3 V | -0.159 V (ss_cold); ss figures not judged, ff_cold not finished | open |
 | Comparator delay, 5 mV (own) | at most 5 ns | 4.74 ns (ss_cold) | met |
 | Comparator hysteresis at fb (own) | 3 to 6 mV | 3.95 to 4.25 mV | met |
 | No runt on gck, pass and en swept (own) | at most 0.1 V | 0.8 mV | met |
-| vcore ramp, en tied to vcore (own) | at most 1.30 V | 1.227 V (100 ns) and 1.244 V (10 us) at ss_hot; other corners not finished | open |
+| vcore ramp in 100 ns, en tied to vcore (own) | at most 1.30 V | 1.276 V (ff_cold); tt does not finish | open |
+| vcore ramp in 10 us (own) | at most 1.30 V | 1.282 V (ff_cold) | met |
+| vin alone, vcore at 0 V (own) | at most 0.1 V | 1.7 uV; tt does not finish | open |
 
-"Not finished" means that ngspice stopped that run with a time-step failure (doc/notes/loop-convergence.md). Every open row is listed in signoff/pending with its reason.
+"Not finished" means that ngspice stopped that run on its time step or operating point (doc/notes/loop-convergence.md). "Not judged" means that the regulation bench reported the stalled start-up as an error, so signoff set aside the other figures of that run, which are read here from its log (doc/notes/startup-segment-stall.md). Every open row is listed in signoff/pending with its reason.
 
-Every figure above is from the schematic (no layout is drawn yet), with estimated wire loads, junction areas and the flying capacitor's bottom-plate capacitance. The figures come from `signoff run signoff/halfrail.toml` on the commit that added signoff/pending, at the four locked corners, and for the mismatch rows at tt with seeds 1 to 3.
+Every figure above is from the schematic (no layout is drawn yet), with estimated wire loads, junction areas and the flying capacitor's bottom-plate capacitance. The figures come from .ci/run on a clean clone (commit 4636f33, 46 minutes on 8 cores), which ran `signoff run signoff/halfrail.toml` at the four locked corners and, for the mismatch rows, at tt with seeds 1 to 3. Its verdict was SIGNOFF OPEN.
 
 ## Set-up and use
 

@@ -11,3 +11,7 @@ Below the detector threshold (about 1.05 V) only the 40 um start-up segment of S
 ## Fix
 
 Not made yet. The start-up segment must carry the load up to the threshold at ss_hot, which needs its output resistance under about 99 Ohm (some 70 to 80 um), while the bottom plate at ff_cold with vout near 0 stays above -0.3 V (the start-up segment against S4, about 80/980 of 3.63 V). A lower threshold trades the same way. The rows startup_time at ss_hot and ss_cold stay in signoff/pending until then.
+
+## Side effect in the regulation bench
+
+The bench prints the missing start-up time as a line starting with "error:" and goes on to print its other figures. signoff reads such a line as a failed run and sets aside every figure of it, so the trimmed means, ripple, efficiency and start-up plate at ss_hot and ss_cold are not judged, although their logs hold them. The message must become a plain note, so that only the start-up time is missing.
