@@ -7,7 +7,7 @@ halfrail load step from 0.5 to 5 mA at mid trim code
 vvin vin_src 0 {vdd}
 rvin vin_src vin_l 0.2
 lvin vin_l vin 1n
-* 10 Ohm across the lead is its loss above 1 GHz, and it keeps the 1 nH from
+* 10 Ohm across the bond wire is its loss above 1 GHz, and it keeps the 1 nH from
 * ringing with the decoupling, which stalls ngspice's step control
 rvin_damp vin_l vin 10
 vvcore vcore_src 0 {vcore}

@@ -11,7 +11,7 @@ halfrail core rail ramped in 100 ns under a live input, en tied to the core rail
 bclk clk_src 0 v = v(vcore_src) * v(clk_unit)
 rvin vin_src vin_l 0.2
 lvin vin_l vin 1n
-* 10 Ohm across the lead is its loss above 1 GHz, and it keeps the 1 nH from
+* 10 Ohm across the bond wire is its loss above 1 GHz, and it keeps the 1 nH from
 * ringing with the decoupling, which stalls ngspice's step control
 rvin_damp vin_l vin 10
 rvcore vcore_src vcore 1
