@@ -27,7 +27,7 @@ repository show today; figures and the runs that made them are in the README.
      - vcore ramping with en tied to it and vin present: the shifters switch before the comparator is valid and vout runs past 1.30 V
      - high
      - The latch takes pass AND en AND bias_ok, bias_ok from a current comparator on the ibias mirror, decision stage powers up in skip, each shifter holds its switch off without vcore
-     - open: peaks 1.227 and 1.244 V at ss_hot, other corners stop on the solver
+     - open: peaks up to 1.276 V (100 ns ramp) and 1.282 V (10 us ramp) at ff_cold, vin alone 1.7 uV; the tt run fails its operating point
      - vcore_ramp bench (vcore_ramp_peak, vin_alone) at every corner
    * - R3
      - No load: one refresh in about 90 us, so a short window reads 33 or 82 uA against a true 36 uA
@@ -75,7 +75,7 @@ repository show today; figures and the runs that made them are in the README.
      - CI time: regulation, population, model and faults exceed 30 minutes on 8 cores
      - medium
      - A CPU budget a bench, corrected from timed runs
-     - open: 33.5 min on 8 cores
+     - open: 46 min in CI on 8 cores, about three hours on 2
      - timed signoff run, doc/budgets.rst
    * - C1
      - The phase-2 current returns through S4, so the bottom plate sits at -I R(S4) on every pulse, and at start-up Cfly holds nearly all of vin
