@@ -4,78 +4,78 @@
 * a1 rises only with h1 high and every phase-2 gate low. The nMOS on the gates
 * outweigh the four-high pMOS stack, so the NOR trips near 0.8 V, below the
 * point where S3 (source at vout) or S4 can still conduct.
-xa1n1 a1 h1b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa1n2 a1 g3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa1n3 a1 g4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa1n4 a1 g3s vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa1p1 a1p1 h1b vin vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xa1p2 a1p2 g3 a1p1 vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xa1p3 a1p3 g4 a1p2 vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xa1p4 a1 g3s a1p3 vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xa1n1 a1 h1b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size, a1 only has to pull down the NOR
+xa1n2 a1 g3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u so g3 above 0.8 V holds a1 low
+xa1n3 a1 g4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u so g4 above 0.8 V holds a1 low
+xa1n4 a1 g3s vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u so g3s above 0.8 V holds a1 low
+xa1p1 a1p1 h1b vin vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; 5u, four high, still lifts a1 within 0.3 ns at tt
+xa1p2 a1p2 g3 a1p1 vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; matches xa1p1
+xa1p3 a1p3 g4 a1p2 vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; matches xa1p1
+xa1p4 a1 g3s a1p3 vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; matches xa1p1
 
 * S2 DRIVER
 * taper of about 6 into 0.8 pF of S2 gate and wiring
-xd2n1 b2 a1 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xd2p1 b2 a1 vin vin sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xd2n2 g2 b2 vss vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xd2p2 g2 b2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xd2n1 b2 a1 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; taper stage, about 6 below xd2n2
+xd2p1 b2 a1 vin vin sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; twice the nMOS for even edges
+xd2n2 g2 b2 vss vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  ; 20u pulls 0.8 pF of S2 gate down in about 0.3 ns
+xd2p2 g2 b2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; twice the nMOS
 
 * S1 DRIVER
 * one stage more than S2, because S1 is a pMOS and turns on with g1 low
-xd1n1 b1 a1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd1p1 b1 a1 vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xd1n2 c1 b1 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xd1p2 c1 b1 vin vin sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-xd1n3 g1 c1 vss vss sg13_hv_nmos w=30u l=0.45u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
-xd1p3 g1 c1 vin vin sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+xd1n1 b1 a1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; first taper stage of four
+xd1p1 b1 a1 vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; twice the nMOS
+xd1n2 c1 b1 vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; taper of about 4
+xd1p2 c1 b1 vin vin sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; twice the nMOS
+xd1n3 g1 c1 vss vss sg13_hv_nmos w=30u l=0.45u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u  ; 30u for 1.1 pF of S1 gate
+xd1p3 g1 c1 vin vin sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 60u lifts g1 to vin, turning S1 off fast
 
 * PHASE 1 GATE SENSE
 * s1 goes low only once g1 is within about 0.8 V of vin (S1 off), so the pMOS
 * is wide and the nMOS long
-xs1p s1 g1 vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs1n s1 g1 vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs1p s1 g1 vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; wide, so s1 stays high until g1 is near vin
+xs1n s1 g1 vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long and weak, trips only above about vin - 0.8 V
 
 * S4 DRIVER
 * a4 rises with h2 high, S1 off (s1 low) and S2 off (g2 below about 0.8 V)
-xa4n1 a4 h2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa4n2 a4 s1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa4n3 a4 g2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa4p1 a4p1 h2b vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa4p2 a4p2 s1 a4p1 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa4p3 a4 g2 a4p2 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xd4n1 b4 a4 vss vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xd4p1 b4 a4 vin vin sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xa4n1 a4 h2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
+xa4n2 a4 s1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
+xa4n3 a4 g2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u so g2 above 0.8 V holds a4 low
+xa4p1 a4p1 h2b vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4u, three high
+xa4p2 a4p2 s1 a4p1 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa4p1
+xa4p3 a4 g2 a4p2 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa4p1
+xd4n1 b4 a4 vss vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; 5u drives the 120u last stage
+xd4p1 b4 a4 vin vin sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; twice the nMOS
 * S4 is the largest gate (about 1.9 pF)
-xd4n2 g4 b4 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xd4p2 g4 b4 vin vin sg13_hv_pmos w=80u l=0.4u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xd4n2 g4 b4 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 40u for 1.9 pF of S4 gate
+xd4p2 g4 b4 vin vin sg13_hv_pmos w=80u l=0.4u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; 80u turns S4 on in about 0.4 ns
 
 * S4 CONDUCTION SENSE
 * s4 falls once g4 passes about half of vin, where S4 already carries amperes per volt
-xs4p s4 g4 vin vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs4n s4 g4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4p s4 g4 vin vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u against 1u nMOS puts the trip near half of vin
+xs4n s4 g4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; see xs4p
 
 * S3 DRIVERS
 * Both segments wait for S4, which keeps the bottom plate from being pulled
 * below ground. The main segment also waits for hokb low (vout above about
 * 1.05 V), the start-up segment runs on every phase 2.
-xa3n1 a3 h2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa3n2 a3 s4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa3n3 a3 hokb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa3p1 a3p1 h2b vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa3p2 a3p2 s4 a3p1 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa3p3 a3 hokb a3p2 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xd3n1 b3 a3 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xd3p1 b3 a3 vin vin sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xd3n2 g3 b3 vss vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xd3p2 g3 b3 vin vin sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xa3n1 a3 h2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
+xa3n2 a3 s4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
+xa3n3 a3 hokb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
+xa3p1 a3p1 h2b vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4u, three high
+xa3p2 a3p2 s4 a3p1 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa3p1
+xa3p3 a3 hokb a3p2 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa3p1
+xd3n1 b3 a3 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; taper stage
+xd3p1 b3 a3 vin vin sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; twice the nMOS
+xd3n2 g3 b3 vss vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  ; 20u for 0.7 pF of S3 gate
+xd3p2 g3 b3 vin vin sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 40u, twice the nMOS
 
-xa5n1 a5 h2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa5n2 a5 s4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa5p1 a5p1 h2b vin vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa5p2 a5 s4 a5p1 vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa5n1 a5 h2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
+xa5n2 a5 s4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
+xa5p1 a5p1 h2b vin vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u, two high
+xa5p2 a5 s4 a5p1 vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches xa5p1
 * one eighth of the main driver for one eighth of the gate
-xd5n1 b5 a5 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd5p1 b5 a5 vin vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd5n2 g3s b5 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xd5p2 g3s b5 vin vin sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xd5n1 b5 a5 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size
+xd5p1 b5 a5 vin vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; twice the nMOS
+xd5n2 g3s b5 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4u for 80 fF of S3s gate
+xd5p2 g3s b5 vin vin sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; twice the nMOS
 .ends gate_driver
