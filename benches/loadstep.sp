@@ -1,15 +1,12 @@
 halfrail load step from 0.5 to 5 mA at mid trim code
 .include $ROOT/cells/halfrail.sp
 
-.param code=8 tstep=2u tstop=3u
+.param code=8 tstep=1.6u tstop=2u
 
 * SUPPLIES AND SOURCES
 vvin vin_src 0 {vdd}
 rvin vin_src vin_l 0.2
 lvin vin_l vin 1n
-* 10 Ohm across the bond wire is its loss above 1 GHz, and it keeps the 1 nH from
-* ringing with the decoupling, which stalls ngspice's step control
-rvin_damp vin_l vin 10
 vvcore vcore_src 0 {vcore}
 rvcore vcore_src vcore 1
 vclk clk_src 0 pulse(0 {vcore} 5n 100p 100p 12.4n 25n)
@@ -30,10 +27,10 @@ xdut vin vcore 0 vout vref ibias clk en trim0 trim1 trim2 trim3 halfrail
 iload vout 0 pwl(0 0.5m {tstep} 0.5m {tstep+100n} 5m)
 
 .ic v(vout)=1.19 v(xdut.xstage.ct)=1.19 v(xdut.xstage.cb)=0
-* a tighter tolerance than the loop's, which lets these runs past the
-* switching edges where ngspice's step control stalls (doc/notes/loop-convergence.md)
-.options method=gear reltol=1e-4
-.tran 0.5n {tstop}
+.options method=gear
+* a 50 ps ceiling on the step: a latch that flips inside a longer step sends
+* Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md)
+.tran 0.5n {tstop} 0 50p
 
 .control
 set wr_singlescale

@@ -7,9 +7,6 @@ halfrail loop at mid trim code and 1 mA
 vvin vin_src 0 {vdd}
 rvin vin_src vin_l 0.2
 lvin vin_l vin 1n
-* 10 Ohm across the bond wire is its loss above 1 GHz, and it keeps the 1 nH from
-* ringing with the decoupling, which stalls ngspice's step control
-rvin_damp vin_l vin 10
 vvcore vcore_src 0 {vcore}
 rvcore vcore_src vcore 1
 vclk clk_src 0 pulse(0 {vcore} 5n 100p 100p 12.4n 25n)
@@ -31,7 +28,9 @@ iload vout 0 {iload}
 * start parked in phase 2 near the set point
 .ic v(vout)={vstart} v(xdut.xstage.ct)={vstart} v(xdut.xstage.cb)=0
 .options method=gear
-.tran 0.5n {tstop}
+* a 50 ps ceiling on the step: a latch that flips inside a longer step sends
+* Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md)
+.tran 0.5n {tstop} 0 50p
 
 .control
 set wr_singlescale

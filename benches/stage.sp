@@ -8,9 +8,6 @@ halfrail power stage with every cycle passed at 5 mA
 vvin vin_src 0 {vdd}
 rvin vin_src vin_l 0.2
 lvin vin_l vin 1n
-* 10 Ohm across the bond wire is its loss above 1 GHz, and it keeps the 1 nH from
-* ringing with the decoupling, which stalls ngspice's step control
-rvin_damp vin_l vin 10
 vvcore vcore_src 0 {vcore}
 rvcore vcore_src vcore 1
 vclk clk_src 0 pulse(0 {vcore} 5n 100p 100p 12.4n 25n)
@@ -39,8 +36,8 @@ xp2_wire_est p2 vss cparasitic c=20f
 xp2b_wire_est p2b vss cparasitic c=20f
 xg1_wire_est g1 vss cparasitic c=80f
 xg2_wire_est g2 vss cparasitic c=60f
-xg3_wire_est g3 vss cparasitic c=60f
-xg3s_wire_est g3s vss cparasitic c=20f
+xg3_wire_est g3 vss cparasitic c=40f
+xg3s_wire_est g3s vss cparasitic c=40f
 xg4_wire_est g4 vss cparasitic c=80f
 .ends stage_chain
 
@@ -49,7 +46,9 @@ iload vout 0 {iload}
 * start near the loaded output, Cfly parked across it
 .ic v(vout)={vdd/2-0.23} v(xdut.xstage.ct)={vdd/2-0.23} v(xdut.xstage.cb)=0
 .options method=gear
-.tran 0.5n {tstop}
+* a 50 ps ceiling on the step: a latch that flips inside a longer step sends
+* Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md)
+.tran 0.5n {tstop} 0 50p
 
 .control
 set wr_singlescale

@@ -64,18 +64,18 @@ xa3n3 a3 hokb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 xa3p1 a3p1 h2b vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4u, three high
 xa3p2 a3p2 s4 a3p1 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa3p1
 xa3p3 a3 hokb a3p2 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa3p1
-xd3n1 b3 a3 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; taper stage
-xd3p1 b3 a3 vin vin sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; twice the nMOS
-xd3n2 g3 b3 vss vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  ; 20u for 0.7 pF of S3 gate
-xd3p2 g3 b3 vin vin sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 40u, twice the nMOS
+xd3n1 b3 a3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; taper stage
+xd3p1 b3 a3 vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; twice the nMOS
+xd3n2 g3 b3 vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  ; 12u for 0.45 pF of S3 main gate
+xd3p2 g3 b3 vin vin sg13_hv_pmos w=24u l=0.4u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 24u, twice the nMOS
 
 xa5n1 a5 h2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
 xa5n2 a5 s4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
-xa5p1 a5p1 h2b vin vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u, two high
-xa5p2 a5 s4 a5p1 vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches xa5p1
-* one eighth of the main driver for one eighth of the gate
-xd5n1 b5 a5 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size
-xd5p1 b5 a5 vin vin sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; twice the nMOS
-xd5n2 g3s b5 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4u for 80 fF of S3s gate
-xd5p2 g3s b5 vin vin sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; twice the nMOS
+xa5p1 a5p1 h2b vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4u, two high, drives the larger taper
+xa5p2 a5 s4 a5p1 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa5p1
+* the same taper as the main driver, for 0.36 pF of start-up segment gate
+xd5n1 b5 a5 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; taper stage
+xd5p1 b5 a5 vin vin sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; twice the nMOS
+xd5n2 g3s b5 vss vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; 16u for 0.36 pF of S3s gate
+xd5p2 g3s b5 vin vin sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; twice the nMOS
 .ends gate_driver

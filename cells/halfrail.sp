@@ -33,7 +33,7 @@ xp2b_wire_est p2b vss cparasitic c=20f
 * gate straps along the switch arrays, about 400 um of wide Metal2 each
 xg1_wire_est g1 vss cparasitic c=80f
 xg2_wire_est g2 vss cparasitic c=60f
-xg3_wire_est g3 vss cparasitic c=60f
-xg3s_wire_est g3s vss cparasitic c=20f
+xg3_wire_est g3 vss cparasitic c=40f
+xg3s_wire_est g3s vss cparasitic c=40f
 xg4_wire_est g4 vss cparasitic c=80f
 .ends halfrail

@@ -5,12 +5,15 @@
 xs1 ct g1 vin vin sg13_hv_pmos w=660u l=0.4u ng=66 as=128.4p ad=125.4p ps=705.7u pd=685.1u
 * S2 bottom plate to vout, source near 1.2 V: 4.6 kOhm um at ss_hot, 13 Ohm
 xs2 cb g2 vout vss sg13_hv_nmos w=360u l=0.45u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u
-* S3 top plate to vout, same bias as S2, in two segments. The main one is
-* enabled only above about 1.05 V at vout. Below that Cfly can hold nearly
-* all of vin after phase 1, and only the start-up segment (an eighth of S3)
-* may discharge it, so the S4 drop stays small.
-xs3 ct g3 vout vss sg13_hv_nmos w=320u l=0.45u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
-xs3s ct g3s vout vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+* S3 top plate to vout, same bias as S2, 360 um in two segments. The main
+* one is enabled only above about 1.05 V at vout. Below that Cfly can hold
+* nearly all of vin after phase 1, and the whole of S3 against S4 would pull
+* the bottom plate to -0.30 V at ff_cold with vout at 0 V.
+xs3 ct g3 vout vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.0p ad=38.0p ps=228.2u pd=207.6u
+* Start-up segment, on in every phase 2: 8.5 mA into 1.05 V at ss_hot with
+* vout held there, against the 5 mA load, and -0.14 V on the plate at ff_cold
+* with vout held at 0 V
+xs3s ct g3s vout vss sg13_hv_nmos w=160u l=0.45u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 * S4 bottom plate to ground, 2.1 kOhm um: 2.3 Ohm. The phase-2 current returns
 * through S4 and its drop is the bottom plate's excursion below ground, so S4
 * is a sixth of the phase-2 resistance.
@@ -31,8 +34,8 @@ xcb_wire_est cb vss cparasitic c=0.4p
 * Unit cell on a 25 um pitch: a 23 x 23 um MIM (0.79 pF) stacked over an hv
 * nMOS decap of two 22 x 10 um fingers (1.85 pF at 1.2 V), so one unit holds
 * 2.64 pF in 625 um2. 3400 units give 9.0 nF in 2.1 mm2.
-xcout_mim cout vss cap_cmim w=23u l=23u m=3400
-xcout_mos vss cout vss vss sg13_hv_nmos w=22u l=10u ng=2 m=3400
+xcout_mim cout vss cap_cmim w=23u l=23u m=3700
+xcout_mos vss cout vss vss sg13_hv_nmos w=44u l=10u ng=2 m=3700
 * estimate: the TopMetal2 grid across 1.5 x 1.4 mm of array
 rcout_grid_est vout cout 0.03
 
@@ -40,7 +43,7 @@ rcout_grid_est vout cout 0.03
 * 1620 decap units without the MIM (the top metal carries vin), 3.0 nF at 3.3 V.
 * hv pMOS in an n-well tied to vin, gate to ground. The nMOS version with its
 * gate on vin stalled ngspice's step control at switching edges.
-xcin_mos cin vss cin cin sg13_hv_pmos w=22u l=10u ng=2 m=1620
+xcin_mos cin vss cin cin sg13_hv_pmos w=44u l=10u ng=2 m=1700
 * estimate: the grid across 1 mm2 of decap
 rcin_grid_est vin cin 0.05
 .ends power_stage

@@ -34,6 +34,35 @@ def regulation(table, start, stop, level):
     }
 
 
+def output_capacitance(table, start, stop, level, load_a, quiet=30e-9, guard=5e-9, least_gap=100e-9):
+    """Capacitance on vout from its droop between pulses: load current over the slope.
+
+    The slope is fitted in every gap of at least least_gap between pulse edges
+    inside [start, stop], leaving out quiet after a pulse and guard before the
+    next. The median of the gaps is returned.
+    """
+    if load_a <= 0:
+        raise MeasureError("the droop needs a positive load")
+    time = waves.column(table, "time")
+    vout = waves.column(table, "v(vout)")
+    edges = [edge for edge in waves.rising_edges(time, waves.column(table, "v(xdut.gck)"), level)
+             if start <= edge <= stop]
+    readings = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        if end - begin < least_gap + quiet + guard:
+            continue
+        inside = (time > begin + quiet) & (time < end - guard)
+        if inside.sum() < 4:
+            continue
+        slope = np.polyfit(time[inside], vout[inside], 1)[0]
+        if slope >= 0:
+            raise MeasureError(f"vout rises between pulses at {begin:.4g} s")
+        readings.append(load_a / -slope)
+    if not readings:
+        raise MeasureError("no gap between pulses long enough to read the droop")
+    return {"cvout_nf": 1e9 * float(np.median(readings))}
+
+
 def efficiency(table, start, stop, level, load_a):
     """Output power over the power drawn from vin and vcore, in percent."""
     (first, last), _ = pulse_window(table, start, stop, level)
@@ -65,6 +94,22 @@ def startup(table, enable_time):
     return {
         "startup_us": 1e6 * (settled - enable_time),
         "startup_peak_v": float(vout[after].max()),
+    }
+
+
+def recovery(table, resume_time):
+    """Time from resume_time until a 0.5 us running mean is back in the band for good, and the dip."""
+    time = waves.column(table, "time")
+    vout = waves.column(table, "v(vout)")
+    if time[-1] < resume_time + RUNNING_MEAN_S:
+        raise MeasureError("the run ends too soon after the resume time")
+    mean_time, mean_vout = waves.running_mean(time, vout, RUNNING_MEAN_S)
+    settled = waves.settle_time(mean_time, mean_vout, *BAND)
+    if not np.isfinite(settled):
+        raise MeasureError("the running mean is outside the band at the end of the run")
+    return {
+        "recovery_us": 1e6 * max(0.0, settled - resume_time),
+        "dip_v": float(vout.min()),
     }
 
 
@@ -254,7 +299,7 @@ def print_figures(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["regulation", "efficiency", "startup", "stage",
-                                         "noload", "undershoot"])
+                                         "noload", "undershoot", "recovery"])
     parser.add_argument("--step", type=float, default=0.0, help="load step time, s")
     parser.add_argument("table", help="wrdata file, relative to $SIGNOFF_DIR if set")
     parser.add_argument("--start", type=float, default=0.0)
@@ -269,12 +314,16 @@ def main(argv=None):
         table = waves.read_table(path)
         if args.kind == "regulation":
             figures = regulation(table, args.start, args.stop, args.level)
+            if args.load > 0:
+                figures.update(output_capacitance(table, args.start, args.stop, args.level, args.load))
         elif args.kind == "efficiency":
             figures = efficiency(table, args.start, args.stop, args.level, args.load)
         elif args.kind == "noload":
             figures = noload(table, args.level)
         elif args.kind == "undershoot":
             figures = undershoot(table, args.step, args.level)
+        elif args.kind == "recovery":
+            figures = recovery(table, args.enable)
         elif args.kind == "stage":
             figures = stage(table, args.start, args.stop, args.level, args.load)
         else:

@@ -15,20 +15,24 @@ from halfrail.waves import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_CONDITIONS = {"temp": 25.0, "vdd": 3.3, "vcore": 1.2}
 TRIM_LOAD_A = 1e-3
+TRIM_STOP_S = 2.0e-6
+TRIM_WINDOW = (0.4e-6, TRIM_STOP_S)
 EFFICIENCY_VIN = 3.3
 EFFICIENCY_LOAD_A = 5e-3
-ENABLE_S = 0.2e-6
-# load current, start and stop of the window, in s; lighter loads pulse more rarely
-LOADS = (
-    (0.5e-3, 0.5e-6, 4.0e-6),
-    (1e-3, 0.5e-6, 2.5e-6),
-    (2e-3, 0.5e-6, 2.0e-6),
-    (5e-3, 0.5e-6, 1.5e-6),
-)
-TRIM_WINDOW = (0.5e-6, 2.5e-6)
-EFFICIENCY_WINDOW = (0.5e-6, 1.5e-6)
-STARTUP_STOP_S = 4e-6
 GCK_LEVEL = 0.5
+
+# SCHEDULE
+# Times in s. Each load is held for its settling time and then a window of
+# whole pulse periods; lighter loads pulse more rarely, so their windows are
+# longer. Start-up runs from the enable edge until the hand-over to the sink.
+ENABLE_S = 0.2e-6
+STARTUP_S = 2.5e-6
+SETTLE_S = 0.3e-6
+LOADS = ((5e-3, 0.8e-6), (2e-3, 1.0e-6), (1e-3, 1.6e-6), (0.5e-3, 2.6e-6))
+VIN_SETTLE_S = 0.5e-6
+EFFICIENCY_WINDOW_S = 0.8e-6
+# the deck's parameter for the end of each load, in the order of LOADS
+LOAD_ENDS = ("t2", "t1", "t05", "teff")
 
 
 class BenchError(Exception):
@@ -53,7 +57,10 @@ def deck(template, models, netlist, conditions, params):
             body += [f".include {netlist}", f".include {ROOT / 'cells' / 'halfrail.sp'}"]
         elif line.startswith(".param ") and "=" in line:
             names = dict(item.split("=", 1) for item in line.split()[1:])
-            names.update({key: str(value) for key, value in params.items() if key in names})
+            unknown = set(params) - set(names)
+            if unknown:
+                raise BenchError(f"{template}: no parameter {', '.join(sorted(unknown))}")
+            names.update({key: str(value) for key, value in params.items()})
             body.append(".param " + " ".join(f"{key}={value}" for key, value in names.items()))
         else:
             body.append(line)
@@ -62,36 +69,19 @@ def deck(template, models, netlist, conditions, params):
     return "\n".join(head + body) + "\n"
 
 
-# ngspice's step control sometimes collapses at a switching edge of the whole
-# converter. Such a run is repeated once with a tighter relative tolerance, which
-# has always run through; any other error fails the bench at once.
-RETRY_OPTIONS = ".options reltol=1e-4"
-RETRIES = []
-
-
-def run_ngspice(work):
+def simulate(name, text, folder, table):
+    """Run one deck in its own subfolder; an ngspice error or a missing table fails the bench."""
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "run.sp").write_text(text)
     with open(work / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
                                 stderr=subprocess.STDOUT, check=False)
     output = (work / "run.log").read_text()
     bad = [line.strip()[-160:] for line in output.splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    return result.returncode, bad
-
-
-def simulate(name, text, folder, table):
-    """Run one deck in its own subfolder; an ngspice error or a missing table fails the bench."""
-    work = Path(folder) / name
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(text)
-    code, bad = run_ngspice(work)
-    if any("timestep too small" in line.lower() for line in bad):
-        (work / "first.log").write_text((work / "run.log").read_text())
-        (work / "run.sp").write_text(text.replace("\n.tran ", f"\n{RETRY_OPTIONS}\n.tran ", 1))
-        RETRIES.append(name)
-        code, bad = run_ngspice(work)
-    if code != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed ({bad[:2] or code}); see {work / 'run.log'}")
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed ({bad[:2] or result.returncode}); see {work / 'run.log'}")
     return waves.read_table(work / table)
 
 
@@ -102,64 +92,94 @@ def worst(values, pick):
     return pick(values, key=lambda item: item[1])
 
 
+def schedule(startup, efficiency_run):
+    """Deck parameters and measuring windows for one run of benches/regulation.sp."""
+    params = {"ten": ENABLE_S if startup else 1e-9}
+    time = ENABLE_S + STARTUP_S if startup else 0.1e-6
+    params["tload"] = time
+    windows = []
+    for (load, window), end in zip(LOADS, LOAD_ENDS):
+        start = time + SETTLE_S
+        time = start + window
+        windows.append((load, start, time))
+        params[end] = time
+    efficiency_window = None
+    if efficiency_run:
+        start = time + VIN_SETTLE_S
+        efficiency_window = (start, start + EFFICIENCY_WINDOW_S)
+        time = efficiency_window[1]
+    params["tstop"] = time
+    return params, windows, efficiency_window
+
+
+def label(load):
+    return f"{load * 1e3:g}ma".replace(".", "p")
+
+
 def run(environment, folder):
     models = model_lines(environment["SIGNOFF_HEADER"])
     netlist = environment["SIGNOFF_NETLIST"]
     corner = {"temp": float(environment["SIGNOFF_TEMP"]), "vdd": float(environment["SIGNOFF_VDD"]),
               "vcore": float(environment["SIGNOFF_VCORE"])}
-    loop = ROOT / "benches" / "loop.sp"
+    # a mismatch sample feeds only the trimmed-mean rows, so it skips start-up and efficiency
+    sample = bool(environment.get("SIGNOFF_SEED"))
     out = {}
 
-    def regulate(name, conditions, code, load, start, stop):
-        guess = trim.TARGET_V + trim.STEP_V * (code - trim.CENTRE_CODE) - 0.01
-        text = deck(loop, models, netlist, conditions,
-                    {"iload": load, "tstart": start, "tstop": stop, "code": code,
-                     "vstart": f"{guess:.4f}"})
-        table = simulate(name, text, folder, "loop.txt")
-        return table, figures.regulation(table, start, stop, GCK_LEVEL)
-
     # TRIM
-    _, reading = regulate("trim_read", TRIM_CONDITIONS, trim.CENTRE_CODE, TRIM_LOAD_A, *TRIM_WINDOW)
+    text = deck(ROOT / "benches" / "loop.sp", models, netlist, TRIM_CONDITIONS,
+                {"iload": TRIM_LOAD_A, "tstop": TRIM_STOP_S, "code": trim.CENTRE_CODE,
+                 "vstart": f"{trim.TARGET_V - 0.01:.4f}"})
+    table = simulate("trim_read", text, folder, "loop.txt")
+    reading = figures.regulation(table, *TRIM_WINDOW, GCK_LEVEL)
     measurement = Path(folder) / "trim_measurement.txt"
     measurement.write_text(f"vout_v = {reading['vout_v']:.6f}\n")
     code = trim.pick_code(trim.read_measurement(measurement))
-    _, check = regulate("trim_check", TRIM_CONDITIONS, code, TRIM_LOAD_A, *TRIM_WINDOW)
     out["trim_reading_v"] = reading["vout_v"]
     out["trim_code"] = code
-    out["trim_check_v"] = check["vout_v"]
 
-    # LOADS AT THE CORNER
+    # CORNER RUN
+    # at 3.3 V the 5 mA window is the efficiency window
+    separate_efficiency = not sample and abs(corner["vdd"] - EFFICIENCY_VIN) > 1e-6
+    params, windows, efficiency_window = schedule(not sample, separate_efficiency)
+    params["code"] = code
+    if sample:
+        guess = trim.TARGET_V + trim.STEP_V * (code - trim.CENTRE_CODE) - 0.01
+        params["vstart"] = f"{guess:.4f}"
+    text = deck(ROOT / "benches" / "regulation.sp", models, netlist, corner, params)
+    table = simulate("corner", text, folder, "regulation.txt")
+
+    # LOADS
     means, ripples = [], []
-    for load, start, stop in LOADS:
-        label = f"{load * 1e3:g}ma".replace(".", "p")
-        _, result = regulate(f"load_{label}", corner, code, load, start, stop)
-        means.append((label, result["vout_v"]))
-        ripples.append((label, result["ripple_mv"]))
-        out[f"vout_{label}_v"] = result["vout_v"]
-        out[f"ripple_{label}_mv"] = result["ripple_mv"]
+    for load, start, stop in windows:
+        result = figures.regulation(table, start, stop, GCK_LEVEL)
+        means.append((label(load), result["vout_v"]))
+        ripples.append((label(load), result["ripple_mv"]))
+        out[f"vout_{label(load)}_v"] = result["vout_v"]
+        out[f"ripple_{label(load)}_mv"] = result["ripple_mv"]
     out["vout_min_v"] = worst(means, min)[1]
     out["vout_max_v"] = worst(means, max)[1]
     out["ripple_mv"] = worst(ripples, max)[1]
+    if sample:
+        return out
 
     # EFFICIENCY
-    conditions = dict(corner, vdd=EFFICIENCY_VIN)
-    table, _ = regulate("efficiency", conditions, code, EFFICIENCY_LOAD_A, *EFFICIENCY_WINDOW)
-    out.update(figures.efficiency(table, *EFFICIENCY_WINDOW, GCK_LEVEL, EFFICIENCY_LOAD_A))
+    if efficiency_window is None:
+        efficiency_window = next((start, stop) for load, start, stop in windows
+                                 if load == EFFICIENCY_LOAD_A)
+    out.update(figures.efficiency(table, *efficiency_window, GCK_LEVEL, EFFICIENCY_LOAD_A))
 
     # START-UP
-    text = deck(ROOT / "benches" / "startup.sp", models, netlist, corner,
-                {"code": code, "ten": ENABLE_S, "tstop": STARTUP_STOP_S})
-    table = simulate("startup", text, folder, "startup.txt")
+    # 240 Ohm at 1.2 V is 5 mA, so the running mean may be followed through the 5 mA window
+    first_load_end = windows[0][2]
     time = waves.column(table, "time")
-    out["startup_peak_v"] = float(waves.column(table, "v(vout)")[time >= ENABLE_S].max())
+    early = {name: values[time <= first_load_end] for name, values in table.items()}
+    out["startup_peak_v"] = float(waves.column(early, "v(vout)")[early["time"] >= ENABLE_S].max())
+    out["startup_cb_min_v"] = float(waves.column(early, "v(xdut.xstage.cb)").min())
     try:
-        out["startup_us"] = figures.startup(table, ENABLE_S)["startup_us"]
+        out["startup_us"] = figures.startup(early, ENABLE_S)["startup_us"]
     except MeasureError as error:
         # the run itself is sound, so the other figures stand and only this one is missing
-        print(f"error: start-up time: {error}", file=sys.stderr)
-    cb = waves.column(table, "v(xdut.xstage.cb)")
-    out["startup_cb_min_v"] = float(cb.min())
-    out["solver_retries"] = len(RETRIES)
+        print(f"note: no start-up time: {error}")
     return out
 
 

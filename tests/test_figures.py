@@ -158,3 +158,61 @@ def test_noload_refuses_a_start_from_far_below():
     table["v(vout)"] = table["v(vout)"] - 0.5
     with pytest.raises(MeasureError):
         figures.noload(table, 0.6)
+
+
+def droop_table(capacitance=9.2e-9, load=1e-3, gap=400e-9):
+    """One pulse a gap: vout jumps 30 mV in 5 ns, then droops at load / capacitance."""
+    time = np.linspace(0, 4 * gap, 40001)
+    phase = time % gap
+    slope = load / capacitance
+    vout = np.where(phase < 5e-9, 1.18 + 0.03 * phase / 5e-9, 1.21 - slope * (phase - 5e-9))
+    gck = np.where(phase < 12.5e-9, 1.2, 0.0)
+    return {"time": time, "v(vout)": vout, "v(xdut.gck)": gck}
+
+
+def test_output_capacitance_known_droop():
+    result = figures.output_capacitance(droop_table(), 0.0, 1.6e-6, 0.6, 1e-3)
+    assert result["cvout_nf"] == pytest.approx(9.2, rel=1e-3)
+    half = figures.output_capacitance(droop_table(capacitance=4.6e-9), 0.0, 1.6e-6, 0.6, 1e-3)
+    assert half["cvout_nf"] == pytest.approx(4.6, rel=1e-3)
+
+
+def test_output_capacitance_refuses_a_rising_gap():
+    table = droop_table()
+    table["v(vout)"] = 2.4 - table["v(vout)"]
+    with pytest.raises(MeasureError):
+        figures.output_capacitance(table, 0.0, 1.6e-6, 0.6, 1e-3)
+
+
+def test_output_capacitance_needs_a_gap():
+    # a pulse every 25 ns leaves no gap to fit
+    table = droop_table(gap=25e-9)
+    with pytest.raises(MeasureError):
+        figures.output_capacitance(table, 0.0, 1e-7, 0.6, 1e-3)
+    with pytest.raises(MeasureError):
+        figures.output_capacitance(droop_table(), 0.0, 1.6e-6, 0.6, 0.0)
+
+
+def test_recovery_known_dip():
+    time = np.linspace(0, 5e-6, 50001)
+    vout = np.full_like(time, 1.2)
+    # falls to 0.7 V while en is low, back at 1.2 V from 2.5 us
+    dip = (time >= 1e-6) & (time < 2.5e-6)
+    vout[dip] = 0.7
+    result = figures.recovery({"time": time, "v(vout)": vout}, 2e-6)
+    # the running mean is 1.176 V when 0.5 us x 1.176 = 1.2 (t - 2.5 us) + 0.7 (3 us - t), t = 2.976 us
+    assert result["recovery_us"] == pytest.approx(0.976, abs=0.002)
+    assert result["dip_v"] == pytest.approx(0.7)
+
+
+def test_recovery_fails_when_trapped():
+    time = np.linspace(0, 5e-6, 5001)
+    vout = np.where(time < 1e-6, 1.2, 0.73)
+    with pytest.raises(MeasureError):
+        figures.recovery({"time": time, "v(vout)": vout}, 2e-6)
+
+
+def test_recovery_needs_time_after_resume():
+    time = np.linspace(0, 2.2e-6, 2201)
+    with pytest.raises(MeasureError):
+        figures.recovery({"time": time, "v(vout)": np.full_like(time, 1.2)}, 2e-6)
