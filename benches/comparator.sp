@@ -19,8 +19,8 @@ Rref vrefsrc vref 1k
 .param step=0 tu=0.602 tl=0.598
 Vtri divmid 0 pwl(0 {2*(0.6-12m)*(1-step)} 1u {2*(0.6-12m)*(1-step)}
 + 9u {2*(0.6+12m)*(1-step)} 10u {2*(0.6+12m)*(1-step)} 18u {2*(0.6-12m)*(1-step)})
-* Steps start from the window centre, kept just on the far side of vref so that fb crosses it.
-.param hr={min(0.5*(tu+tl), 0.6-0.1m)} hf={max(0.5*(tu+tl), 0.6+0.1m)}
+* Steps start from the window centre, where the previous decision holds.
+.param hr={0.5*(tu+tl)} hf={0.5*(tu+tl)}
 Vstep divsel divmid pwl(0 {2*(tl-5m)*step}
 + 40n {2*(tl-5m)*step} 60n {2*hr*step} 100n {2*hr*step} 100.1n {2*(tu+5m)*step}
 + 140n {2*(tu+5m)*step} 160n {2*hf*step} 200n {2*hf*step} 200.1n {2*(tl-5m)*step}
@@ -86,18 +86,23 @@ echo "current_pass_ua = $&ipassua"
 echo "current_skip_ua = $&iskipua"
 echo "current_ua = $&iworst"
 echo "bias_ok_on_v = $&okon"
-set vrefsave = "$&vrefv"
+set upsave = "$&fbup"
+set downsave = "$&fbdn"
 
 * OVERDRIVE DELAY
 * Each step starts from the centre of the window with the previous decision held, except the
-* last two, which start 5 mV beyond the opposite trip point.
+* last two, which start 5 mV beyond the opposite trip point. Time runs from fb crossing the
+* trip point of its direction, because on a mismatch sample the trip points can both sit on
+* one side of vref.
 alterparam tu = $&fbup
 alterparam tl = $&fbdn
 alterparam step = 1
 reset
 tran 10p 800n
 let vhalf = 0.5*v(vcore)[0]
-let vr = $vrefsave
+let trips = vector(2)
+let trips[0] = $upsave
+let trips[1] = $downsave
 set names = ( d5r d5f d1r d1f d5ro d5fo )
 set starts = ( 99n 199n 299n 449n 599n 699n )
 set fbdir = ( rise fall rise fall rise fall )
@@ -119,6 +124,7 @@ repeat 6
   set pd = $passdir[$&k1]
   let tfb = -1
   let tpass = -1
+  let vr = trips[k % 2]
   meas tran tfb when v(fb)=$&vr $fd=1 td=$st
   meas tran tpass when v(pass)=$&vhalf $pd=1 td=$st
   if (tfb < 0) | (tpass < 0) | (tfb > ends[k])

@@ -2,10 +2,16 @@ gate_edges: pass and en edges swept across the clock edges
 
 .options method=gear reltol=1e-3
 
-* SUPPLY
+* SUPPLIES
 Vcore vsup 0 {vcore}
 Rcore vsup vcore 1
+Vvin vin_src 0 {vdd}
+Rvin vin_src vin 0.2
 Vhalf half 0 {vcore/2}
+
+* LOADS
+* Each case drives the three level shifters of halfrail on vin, the third held at ok as in
+* regulation, and 20 fF of wire on each phase, about 150 um to the shifters at the stage.
 
 * CLOCK
 * mid-rail crossings at 2.05 ns (rising) and 14.55 ns (falling)
@@ -20,10 +26,13 @@ Ren_a high_src en_a 1k
 Rbias_a high_src bias_a 1k
 Xgate_a clk_a pass_a en_a bias_a gck_a vcore 0 clock_gate
 Xphase_a gck_a p1_a p1b_a p2_a p2b_a vcore 0 nonoverlap
-Xload_a1 p1_a 0 cap_cmim w=6.32u l=6.32u
-Xload_a2 p1b_a 0 cap_cmim w=6.32u l=6.32u
-Xload_a3 p2_a 0 cap_cmim w=6.32u l=6.32u
-Xload_a4 p2b_a 0 cap_cmim w=6.32u l=6.32u
+Xshift1_a p1_a p1b_a h1_a h1b_a vin 0 level_shifter
+Xshift2_a p2_a p2b_a h2_a h2b_a vin 0 level_shifter
+Xshift3_a high_src 0 hok_a hokb_a vin 0 level_shifter
+Xp1_wire_a p1_a 0 cparasitic c=20f
+Xp1b_wire_a p1b_a 0 cparasitic c=20f
+Xp2_wire_a p2_a 0 cparasitic c=20f
+Xp2b_wire_a p2b_a 0 cparasitic c=20f
 
 * PASS FALLING AT THE RISING EDGE
 Vedge_b edge_b 0 pwl(0 {vcore} 0.50n {vcore} 0.60n 0)
@@ -33,10 +42,13 @@ Ren_b high_src en_b 1k
 Rbias_b high_src bias_b 1k
 Xgate_b clk_b pass_b en_b bias_b gck_b vcore 0 clock_gate
 Xphase_b gck_b p1_b p1b_b p2_b p2b_b vcore 0 nonoverlap
-Xload_b1 p1_b 0 cap_cmim w=6.32u l=6.32u
-Xload_b2 p1b_b 0 cap_cmim w=6.32u l=6.32u
-Xload_b3 p2_b 0 cap_cmim w=6.32u l=6.32u
-Xload_b4 p2b_b 0 cap_cmim w=6.32u l=6.32u
+Xshift1_b p1_b p1b_b h1_b h1b_b vin 0 level_shifter
+Xshift2_b p2_b p2b_b h2_b h2b_b vin 0 level_shifter
+Xshift3_b high_src 0 hok_b hokb_b vin 0 level_shifter
+Xp1_wire_b p1_b 0 cparasitic c=20f
+Xp1b_wire_b p1b_b 0 cparasitic c=20f
+Xp2_wire_b p2_b 0 cparasitic c=20f
+Xp2b_wire_b p2b_b 0 cparasitic c=20f
 
 * EN RISING AT THE RISING EDGE
 Vedge_c edge_c 0 pwl(0 0 0.50n 0 0.60n {vcore})
@@ -46,10 +58,13 @@ Ren_c edge_c en_c 1k
 Rbias_c high_src bias_c 1k
 Xgate_c clk_c pass_c en_c bias_c gck_c vcore 0 clock_gate
 Xphase_c gck_c p1_c p1b_c p2_c p2b_c vcore 0 nonoverlap
-Xload_c1 p1_c 0 cap_cmim w=6.32u l=6.32u
-Xload_c2 p1b_c 0 cap_cmim w=6.32u l=6.32u
-Xload_c3 p2_c 0 cap_cmim w=6.32u l=6.32u
-Xload_c4 p2b_c 0 cap_cmim w=6.32u l=6.32u
+Xshift1_c p1_c p1b_c h1_c h1b_c vin 0 level_shifter
+Xshift2_c p2_c p2b_c h2_c h2b_c vin 0 level_shifter
+Xshift3_c high_src 0 hok_c hokb_c vin 0 level_shifter
+Xp1_wire_c p1_c 0 cparasitic c=20f
+Xp1b_wire_c p1b_c 0 cparasitic c=20f
+Xp2_wire_c p2_c 0 cparasitic c=20f
+Xp2b_wire_c p2b_c 0 cparasitic c=20f
 
 * EN FALLING AT THE RISING EDGE
 Vedge_d edge_d 0 pwl(0 {vcore} 0.50n {vcore} 0.60n 0)
@@ -59,10 +74,13 @@ Ren_d edge_d en_d 1k
 Rbias_d high_src bias_d 1k
 Xgate_d clk_d pass_d en_d bias_d gck_d vcore 0 clock_gate
 Xphase_d gck_d p1_d p1b_d p2_d p2b_d vcore 0 nonoverlap
-Xload_d1 p1_d 0 cap_cmim w=6.32u l=6.32u
-Xload_d2 p1b_d 0 cap_cmim w=6.32u l=6.32u
-Xload_d3 p2_d 0 cap_cmim w=6.32u l=6.32u
-Xload_d4 p2b_d 0 cap_cmim w=6.32u l=6.32u
+Xshift1_d p1_d p1b_d h1_d h1b_d vin 0 level_shifter
+Xshift2_d p2_d p2b_d h2_d h2b_d vin 0 level_shifter
+Xshift3_d high_src 0 hok_d hokb_d vin 0 level_shifter
+Xp1_wire_d p1_d 0 cparasitic c=20f
+Xp1b_wire_d p1b_d 0 cparasitic c=20f
+Xp2_wire_d p2_d 0 cparasitic c=20f
+Xp2b_wire_d p2b_d 0 cparasitic c=20f
 
 * EN RISING AT THE FALLING EDGE
 Vedge_e edge_e 0 pwl(0 0 13.00n 0 13.10n {vcore})
@@ -72,10 +90,13 @@ Ren_e edge_e en_e 1k
 Rbias_e high_src bias_e 1k
 Xgate_e clk_e pass_e en_e bias_e gck_e vcore 0 clock_gate
 Xphase_e gck_e p1_e p1b_e p2_e p2b_e vcore 0 nonoverlap
-Xload_e1 p1_e 0 cap_cmim w=6.32u l=6.32u
-Xload_e2 p1b_e 0 cap_cmim w=6.32u l=6.32u
-Xload_e3 p2_e 0 cap_cmim w=6.32u l=6.32u
-Xload_e4 p2b_e 0 cap_cmim w=6.32u l=6.32u
+Xshift1_e p1_e p1b_e h1_e h1b_e vin 0 level_shifter
+Xshift2_e p2_e p2b_e h2_e h2b_e vin 0 level_shifter
+Xshift3_e high_src 0 hok_e hokb_e vin 0 level_shifter
+Xp1_wire_e p1_e 0 cparasitic c=20f
+Xp1b_wire_e p1b_e 0 cparasitic c=20f
+Xp2_wire_e p2_e 0 cparasitic c=20f
+Xp2b_wire_e p2b_e 0 cparasitic c=20f
 
 * EN FALLING AT THE FALLING EDGE
 Vedge_f edge_f 0 pwl(0 {vcore} 13.00n {vcore} 13.10n 0)
@@ -85,12 +106,16 @@ Ren_f edge_f en_f 1k
 Rbias_f high_src bias_f 1k
 Xgate_f clk_f pass_f en_f bias_f gck_f vcore 0 clock_gate
 Xphase_f gck_f p1_f p1b_f p2_f p2b_f vcore 0 nonoverlap
-Xload_f1 p1_f 0 cap_cmim w=6.32u l=6.32u
-Xload_f2 p1b_f 0 cap_cmim w=6.32u l=6.32u
-Xload_f3 p2_f 0 cap_cmim w=6.32u l=6.32u
-Xload_f4 p2b_f 0 cap_cmim w=6.32u l=6.32u
+Xshift1_f p1_f p1b_f h1_f h1b_f vin 0 level_shifter
+Xshift2_f p2_f p2b_f h2_f h2b_f vin 0 level_shifter
+Xshift3_f high_src 0 hok_f hokb_f vin 0 level_shifter
+Xp1_wire_f p1_f 0 cparasitic c=20f
+Xp1b_wire_f p1b_f 0 cparasitic c=20f
+Xp2_wire_f p2_f 0 cparasitic c=20f
+Xp2b_wire_f p2b_f 0 cparasitic c=20f
 
-.tran 250p 18n
+* 50 ps maximum step: a shifter latch flipping inside a long step stalls the solver
+.tran 250p 18n 0 50p
 
 .control
 save p1_a p2_a p1_b p2_b p1_c p2_c p1_d p2_d p1_e p2_e p1_f p2_f half

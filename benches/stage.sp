@@ -8,9 +8,6 @@ halfrail power stage with every cycle passed at 5 mA
 vvin vin_src 0 {vdd}
 rvin vin_src vin_l 0.2
 lvin vin_l vin 1n
-* 10 Ohm across the bond wire is its loss above 1 GHz, and it keeps the 1 nH from
-* ringing with the decoupling, which stalls ngspice's step control
-rvin_damp vin_l vin 10
 vvcore vcore_src 0 {vcore}
 rvcore vcore_src vcore 1
 vclk clk_src 0 pulse(0 {vcore} 5n 100p 100p 12.4n 25n)
@@ -49,7 +46,8 @@ iload vout 0 {iload}
 * start near the loaded output, Cfly parked across it
 .ic v(vout)={vdd/2-0.23} v(xdut.xstage.ct)={vdd/2-0.23} v(xdut.xstage.cb)=0
 .options method=gear
-.tran 0.5n {tstop}
+* 50 ps maximum step: a latch flipping inside a long step stalls the solver
+.tran 0.5n {tstop} 0 50p
 
 .control
 set wr_singlescale

@@ -2,35 +2,35 @@
 
 * BIAS
 XMB ibias ibias vss vss sg13_lv_nmos w=5u l=1u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u  ; 1 uA a 1u/1u finger, the unit of the mirrors below
-XMR1 rt ibias vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 uA
-XMR2 rd vref rt vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; preamplifier density, so rd tracks the preamplifier branch
-XMR3 rd rd vcore vcore sg13_lv_pmos w=2u l=1u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u  ; 0.25 uA a finger, same finger as the bleeds
+XMR1 rt ibias vss vss sg13_lv_nmos w=4u l=1u ng=4 as=0.88p ad=0.76p ps=6.96u pd=5.52u  ; 4 uA, four fingers so the bleeds follow the preamplifier tail closely
+XMR2 rd vref rt vss sg13_lv_nmos w=5.2u l=1u ng=4 as=1.14p ad=0.99p ps=8.52u pd=7.16u  ; preamplifier density, so rd tracks the preamplifier branch
+XMR3 rd rd vcore vcore sg13_lv_pmos w=8u l=1u ng=8 as=1.74p ad=1.52p ps=12.8u pd=11.04u  ; 0.5 uA a finger, same finger as the bleeds
 
 * PREAMPLIFIER
-XMT1 tail1 ibias vss vss sg13_lv_nmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; 8 uA
+XMT1 tail1 ibias vss vss sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u  ; 12 uA
 XM1 pa fb tail1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; weak inversion; 8 um2 for about 2 mV offset sigma
 XM2 pb vref tail1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; matches XM1
-XMC1 pa rd vcore vcore sg13_lv_pmos w=6u l=1u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u  ; 3 uA bleed, so the diode carries 1 uA and the gain is about 4
-XMC2 pb rd vcore vcore sg13_lv_pmos w=6u l=1u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u  ; matches XMC1
+XMC1 pa rd vcore vcore sg13_lv_pmos w=10u l=1u ng=10 as=2.09p ad=1.9p ps=14.18u pd=13.8u  ; 5 uA bleed, so the diode carries 1 uA and the gain is about 6
+XMC2 pb rd vcore vcore sg13_lv_pmos w=10u l=1u ng=10 as=2.09p ad=1.9p ps=14.18u pd=13.8u  ; matches XMC1
 XM3 pa pa vcore vcore sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; weak inversion, gain set by a current ratio only
 XM4 pb pb vcore vcore sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; matches XM3
 
 * DECISION STAGE
 XMT2 tail2 ibias vss vss sg13_lv_nmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u  ; 10 uA
-XM7 la pa tail2 vss sg13_lv_nmos w=1.5u l=0.15u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; small, its offset is divided by the preamplifier gain
-XM8 lb pb tail2 vss sg13_lv_nmos w=1.5u l=0.15u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; matches XM7
-XM9 la la vcore vcore sg13_lv_pmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u  ; diode load, small for a fast decision
-XM10 lb lb vcore vcore sg13_lv_pmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u  ; matches XM9
-XM11 la lb vcore vcore sg13_lv_pmos w=1.45u l=0.13u ng=5 as=0.319p ad=0.319p ps=3.94u pd=3.94u  ; 1.61 times the diode sets 4 mV of hysteresis at fb
-XM12 lb la vcore vcore sg13_lv_pmos w=1.45u l=0.13u ng=5 as=0.319p ad=0.319p ps=3.94u pd=3.94u  ; matches XM11
+XM7 la pa tail2 vss sg13_lv_nmos w=3u l=0.15u ng=2 as=0.51p ad=0.57p ps=3.68u pd=4.76u  ; two fingers for gm/I and offset, divided by the preamplifier gain
+XM8 lb pb tail2 vss sg13_lv_nmos w=3u l=0.15u ng=2 as=0.51p ad=0.57p ps=3.68u pd=4.76u  ; matches XM7
+XM9 la la vcore vcore sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u  ; diode load, short for a fast decision
+XM10 lb lb vcore vcore sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u  ; matches XM9
+XM11 la lb vcore vcore sg13_lv_pmos w=2.1u l=0.13u ng=7 as=0.42p ad=0.42p ps=5.4u pd=5.4u  ; 1.75 times the diode; the ratio sets the hysteresis, about 4 mV at fb
+XM12 lb la vcore vcore sg13_lv_pmos w=2.1u l=0.13u ng=7 as=0.42p ad=0.42p ps=5.4u pd=5.4u  ; matches XM11
 XMF la bias_ok vcore vcore sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the skip state until bias_ok rises
 
 * OUTPUT BUFFER
 XMT3 tail3 bd vss vss sg13_lv_nmos w=0.3u l=1.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; tail from the mirror; wide enough to switch at ss_cold
 XM13 bd la tail3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; 0.6u keeps the load on the decision stage small
 XM14 bo lb tail3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; matches XM13
-XM15 bd bd vcore vcore sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 1:1 mirror, short for a small node
-XM16 bo bd vcore vcore sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matches XM15
+XM15 bd bd vcore vcore sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror diode, short for a small node
+XM16 bo bd vcore vcore sg13_lv_pmos w=1u l=0.2u ng=2 as=0.34p ad=0.19p ps=2.68u pd=1.38u  ; twice the diode, so bo rises on twice the tail current at ss_cold
 
 * OUTPUT INVERTER
 XM17 pass bo vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; drives the clock-gate input and 10 fF of wire
@@ -47,4 +47,23 @@ XMI2 senseb sense vcore vcore sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps
 XMI3 bias_ok senseb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; drives the clock-gate input
 XMI4 bias_ok senseb vcore vcore sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; twice the nMOS
 
+
+* WIRE LOAD ESTIMATES
+* about 0.15 fF a um of Metal1 or Metal2 with its neighbours, until the core is extracted
+xibias_wire_est ibias vss cparasitic c=3f  ; bias gate line along five mirrors, 20 um
+xrt_wire_est rt vss cparasitic c=1f  ; 7 um
+xrd_wire_est rd vss cparasitic c=3f  ; bleed gate line, 20 um
+xtail1_wire_est tail1 vss cparasitic c=1f  ; 7 um
+xpa_wire_est pa vss cparasitic c=2f  ; preamplifier to decision stage, 13 um
+xpb_wire_est pb vss cparasitic c=2f  ; 13 um
+xtail2_wire_est tail2 vss cparasitic c=1f  ; 7 um
+xla_wire_est la vss cparasitic c=2f  ; latch and buffer input, 13 um
+xlb_wire_est lb vss cparasitic c=2f  ; 13 um
+xtail3_wire_est tail3 vss cparasitic c=1f  ; 7 um
+xbd_wire_est bd vss cparasitic c=1.5f  ; 10 um
+xbo_wire_est bo vss cparasitic c=1.5f  ; 10 um
+xot_wire_est ot vss cparasitic c=1f  ; 7 um
+xod_wire_est od vss cparasitic c=1f  ; 7 um
+xsense_wire_est sense vss cparasitic c=1.5f  ; 10 um
+xsenseb_wire_est senseb vss cparasitic c=1f  ; 7 um
 .ends comparator

@@ -1,0 +1,10 @@
+# Dead time with wire estimates at ss_hot
+
+## Failure
+With the wire estimates in the clock gate and the non-overlap generator, the stage bench gave a longest dead time at the switch gates of 1.43 ns at ss_hot, against 1.5 ns and our 1.25 ns target. phases gave 1.20 ns between p1 falling and p2 rising.
+
+## Cause
+The two slow devices of each delay cell (0.7 um channels) now charge 1.5 to 3 fF more on e1, f1, e2 and f2, and the long pMOS loses most at 105 C.
+
+## Fix
+The slow devices now have 0.45 um channels. The stage bench gives the figures in the table of doc/notes/core-timing-results.md.
