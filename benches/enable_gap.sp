@@ -1,7 +1,7 @@
 halfrail en low for 1 us under a 5 mA sink, then back
 .include $ROOT/cells/halfrail.sp
 
-.param toff=0.3u ton=1.3u tstop=4u
+.param toff=0.2u ton=1.2u tstop=3.2u
 
 * SUPPLIES AND SOURCES
 vvin vin_src 0 {vdd}

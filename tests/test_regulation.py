@@ -42,12 +42,12 @@ def test_schedule_with_start_up_and_efficiency():
     assert params["ten"] == pytest.approx(0.2e-6)
     assert params["tload"] == pytest.approx(2.7e-6)
     assert [load for load, _, _ in windows] == [5e-3, 2e-3, 1e-3, 0.5e-3]
-    # each window starts 0.3 us after its load is applied and ends where the next load starts
-    assert windows[0][1] == pytest.approx(3.0e-6)
+    # each window starts 0.25 us after its load is applied and ends where the next load starts
+    assert windows[0][1] == pytest.approx(2.95e-6)
     assert windows[0][2] == pytest.approx(params["t2"])
-    assert windows[1][1] == pytest.approx(params["t2"] + 0.3e-6)
+    assert windows[1][1] == pytest.approx(params["t2"] + 0.25e-6)
     assert windows[3][2] == pytest.approx(params["teff"])
-    assert efficiency[0] == pytest.approx(params["teff"] + 0.5e-6)
+    assert efficiency[0] == pytest.approx(params["teff"] + 0.4e-6)
     assert params["tstop"] == pytest.approx(efficiency[1])
     for (_, start, stop), (_, next_start, _) in zip(windows, windows[1:]):
         assert start < stop < next_start
@@ -57,7 +57,7 @@ def test_schedule_for_a_sample_runs_loads_only():
     params, windows, efficiency = regulation.schedule(startup=False, efficiency_run=False)
     assert efficiency is None
     assert params["ten"] < 1e-8
-    assert windows[0][1] == pytest.approx(0.4e-6)
+    assert windows[0][1] == pytest.approx(0.35e-6)
     assert params["tstop"] == pytest.approx(windows[-1][2])
 
 
