@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/halfrail.toml
 LOOP_RUN := build/signoff/halfrail.sim.loop/spec/loop/tt
 
-.PHONY: setup test loop signoff crossings clean
+.PHONY: setup test loop signoff crossings layout clean
 
 $(VENV)/.done: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -24,6 +24,10 @@ test: setup
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m halfrail.plot loop $(LOOP_RUN)/loop.txt doc/loop_tt.png
+
+# the core blocks: build/gds/<block>.gds and doc/layout_<block>.png
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 signoff: setup
 	signoff run $(CONFIG)
