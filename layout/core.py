@@ -1,22 +1,13 @@
-# Draws the core blocks of halfrail from the kit's PCells and writes
-# build/gds/<block>.gds and the plots doc/layout_<block>.png (both generated here).
-#
-# Every block is one row of nMOS at the bottom, one row of pMOS at the top and
-# a wiring channel between them. Each net has its own horizontal Metal2 track
-# in the channel, at the height its place in the block's track list gives.
-# nMOS terminals drop straight Metal1 wires to their tracks and pMOS terminals
-# straight Metal3 wires, so the two never meet. Devices are placed left to
-# right in the order of their table.
-
 import math
 import os
 
 import pya
 
-KH = 0.57  # fbh detector tap fraction, as kh in cells/divider.sp
+KH = 0.57    # fbh detector tap fraction, as kh in cells/divider.sp
+CPAR = 44.0  # fF beside the array at fb, as cpar in cells/divider.sp
 
-OUT = os.environ.get("LAYOUT_OUT", "build/gds")
-PLOTS = os.environ.get("LAYOUT_PLOTS", "doc")
+OUT = "build/gds"
+PLOTS = "doc"
 TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech")
 
 # LAYERS
@@ -99,6 +90,11 @@ def pcell(name, **params):
 
 
 # DEVICE ROWS
+# A block is a row of nMOS at the bottom and a row of pMOS at the top, placed
+# left to right in the order of its table, with a channel between them. Each
+# net has a horizontal Metal2 track in the channel. nMOS terminals reach their
+# tracks by straight Metal1 wires and pMOS terminals by straight Metal3 wires,
+# so the two never meet. vss and vcore run as Metal1 rails outside the rows.
 class Device:
     """A MOS, tap or dummy in a row: its terminals become via columns."""
 
@@ -118,7 +114,8 @@ class Device:
             self.gate = self.columns[0][0] - COLUMN
             self.columns.append((self.gate, g, "g"))
             self.left = min(self.gate - 0.15, outline[0] if kind == "n" else -0.18)
-            self.right = max(self.columns[-2][0] + PAD / 2, shapes[ACTIV][-1][2] + (0.18 if kind == "p" else 0))
+            implant = 0.18 if kind == "p" else 0.0
+            self.right = max(self.columns[-2][0] + PAD / 2, max(shape[2] for shape in shapes[ACTIV]) + implant)
         else:
             # well or substrate tie, its net given as d
             self.index, shapes, outline = pcell("ntap1" if kind == "ntap" else "ptap1",
@@ -149,7 +146,6 @@ def place_row(cell, devices, y, upside, x_start=0.0):
             x = origin + device.right + GAP
             continue
         cell.insert(pya.CellInstArray(device.index, pya.Trans(pya.Point(dbu(origin), dbu(y)))))
-        device.x = origin
         if device.kind in ("n", "p"):
             # gate bar beyond the active, contacted at the gate column
             top = y + device.height
@@ -294,6 +290,9 @@ def tap(kind, net):
     return Device(kind + net, kind, d=net)
 
 
+# OUTPUT
+# The GDS files and the plots doc/layout_<block>.png are generated here and
+# never edited by hand.
 def write(cell):
     os.makedirs(OUT, exist_ok=True)
     options = pya.SaveLayoutOptions()
@@ -311,39 +310,35 @@ def write(cell):
 
 
 # NON-OVERLAP GENERATOR
-# The phase 1 half is placed left of the input inverter and the phase 2 half
-# mirrored to its right, so both paths see the same wire lengths.
+# The phase 2 half is the mirror image of the phase 1 half about the input
+# inverter, so both phases see the same wiring. Each dead-time delay sits
+# next to the centre, beside the NOR of the other phase that it blocks.
 nonoverlap = block("nonoverlap", [[
     tap("ptap", "vss"),
     *mos(
-        ("xmen2", "n", "0.3u", "0.7u", 1, "f1", "e1", "vss", "vss"),
-        ("xmen1", "n", "0.3u", "0.13u", 1, "e1", "p1", "vss", "vss"),
         ("xmcn5", "n", "2u", "0.13u", 2, "p1b", "c1", "vss", "vss"),
         ("xmcn4", "n", "0.5u", "0.13u", 1, "c1", "b1", "vss", "vss"),
         ("xmcn3", "n", "0.3u", "0.13u", 1, "b1", "n1", "vss", "vss"),
         ("xmcn2", "n", "2u", "0.13u", 2, "p1", "a1", "vss", "vss"),
         ("xmcn1", "n", "0.5u", "0.13u", 1, "a1", "n1", "vss", "vss"),
-        ("xman2", "n", "0.3u", "0.13u", 1, "n1", "f2", "vss", "vss"),
         ("xman1", "n", "0.3u", "0.13u", 1, "n1", "gckb", "vss", "vss"),
+        ("xman2", "n", "0.3u", "0.13u", 1, "n1", "f2", "vss", "vss"),
+        ("xmen1", "n", "0.3u", "0.13u", 1, "e1", "p1", "vss", "vss"),
+        ("xmen2", "n", "0.3u", "0.7u", 1, "f1", "e1", "vss", "vss"),
         ("xmin0", "n", "0.3u", "0.13u", 1, "gckb", "gck", "vss", "vss"),
-    ),
-    tap("ptap", "vss"),
-    *mos(
-        ("xmbn1", "n", "0.3u", "0.13u", 1, "n2", "gck", "vss", "vss"),
+        ("xmfn2", "n", "0.3u", "0.7u", 1, "f2", "e2", "vss", "vss"),
+        ("xmfn1", "n", "0.3u", "0.13u", 1, "e2", "p2", "vss", "vss"),
         ("xmbn2", "n", "0.3u", "0.13u", 1, "n2", "f1", "vss", "vss"),
+        ("xmbn1", "n", "0.3u", "0.13u", 1, "n2", "gck", "vss", "vss"),
         ("xmdn1", "n", "0.5u", "0.13u", 1, "a2", "n2", "vss", "vss"),
         ("xmdn2", "n", "2u", "0.13u", 2, "p2", "a2", "vss", "vss"),
         ("xmdn3", "n", "0.3u", "0.13u", 1, "b2", "n2", "vss", "vss"),
         ("xmdn4", "n", "0.5u", "0.13u", 1, "c2", "b2", "vss", "vss"),
         ("xmdn5", "n", "2u", "0.13u", 2, "p2b", "c2", "vss", "vss"),
-        ("xmfn1", "n", "0.3u", "0.13u", 1, "e2", "p2", "vss", "vss"),
-        ("xmfn2", "n", "0.3u", "0.7u", 1, "f2", "e2", "vss", "vss"),
     ),
     tap("ptap", "vss"),
     tap("ntap", "vcore"),
     *mos(
-        ("xmep2", "p", "0.6u", "0.13u", 1, "f1", "e1", "vcore", "vcore"),
-        ("xmep1", "p", "0.3u", "0.7u", 1, "e1", "p1", "vcore", "vcore"),
         ("xmcp5", "p", "4u", "0.13u", 2, "p1b", "c1", "vcore", "vcore"),
         ("xmcp4", "p", "1u", "0.13u", 1, "c1", "b1", "vcore", "vcore"),
         ("xmcp3", "p", "0.6u", "0.13u", 1, "b1", "n1", "vcore", "vcore"),
@@ -351,10 +346,14 @@ nonoverlap = block("nonoverlap", [[
         ("xmcp1", "p", "1u", "0.13u", 1, "a1", "n1", "vcore", "vcore"),
         ("xmap2", "p", "1.2u", "0.13u", 1, "n1", "gckb", "k1", "vcore"),
         ("xmap1", "p", "1.2u", "0.13u", 1, "k1", "f2", "vcore", "vcore"),
-        ("xmip0", "p", "0.6u", "0.13u", 1, "gckb", "gck", "vcore", "vcore"),
+        ("xmep1", "p", "0.3u", "0.7u", 1, "e1", "p1", "vcore", "vcore"),
+        ("xmep2", "p", "0.6u", "0.13u", 1, "f1", "e1", "vcore", "vcore"),
     ),
     tap("ntap", "vcore"),
     *mos(
+        ("xmip0", "p", "0.6u", "0.13u", 1, "gckb", "gck", "vcore", "vcore"),
+        ("xmfp2", "p", "0.6u", "0.13u", 1, "f2", "e2", "vcore", "vcore"),
+        ("xmfp1", "p", "0.3u", "0.7u", 1, "e2", "p2", "vcore", "vcore"),
         ("xmbp1", "p", "1.2u", "0.13u", 1, "k2", "f1", "vcore", "vcore"),
         ("xmbp2", "p", "1.2u", "0.13u", 1, "n2", "gck", "k2", "vcore"),
         ("xmdp1", "p", "1u", "0.13u", 1, "a2", "n2", "vcore", "vcore"),
@@ -362,12 +361,9 @@ nonoverlap = block("nonoverlap", [[
         ("xmdp3", "p", "0.6u", "0.13u", 1, "b2", "n2", "vcore", "vcore"),
         ("xmdp4", "p", "1u", "0.13u", 1, "c2", "b2", "vcore", "vcore"),
         ("xmdp5", "p", "4u", "0.13u", 2, "p2b", "c2", "vcore", "vcore"),
-        ("xmfp1", "p", "0.3u", "0.7u", 1, "e2", "p2", "vcore", "vcore"),
-        ("xmfp2", "p", "0.6u", "0.13u", 1, "f2", "e2", "vcore", "vcore"),
     ),
     tap("ntap", "vcore"),
-]], ["f1", "e1", "p1b", "c1", "b1", "p1", "a1", "n1", "k1", "f2", "gckb", "gck",
-    "k2", "n2", "a2", "p2", "b2", "c2", "p2b", "e2"],
+]], ["p1b p2b", "c1 c2", "b1 b2", "a1 a2", "n1 n2", "p1 p2", "e1 e2", "gckb", "f1", "f2", "gck", "k1 k2"],
     ["gck", "p1", "p1b", "p2", "p2b", "vcore", "vss"])
 
 
@@ -435,30 +431,14 @@ clock_gate = block("clock_gate", [[
 
 
 # COMPARATOR
+# Groups run from the bias and preamplifier through the decision stage and
+# buffer to the bias monitor, so most nets stay inside one group. A DC net or
+# an empty level lies between the tracks of each differential pair.
 # Input pair and its bleed loads: two halves of each device in ABBA order
 # with a dummy at each end. Diode loads likewise. The decision pair, its diode
 # loads and its cross-coupled pair are each placed as a mirrored pair about
 # one centre.
 comparator = block("comparator", [
-    # bias monitor
-    [
-        tap("ptap", "vss"),
-        *mos(
-            ("xmi3", "n", "0.3u", "0.13u", 1, "bias_ok", "senseb", "vss", "vss"),
-            ("xmi1", "n", "0.3u", "0.13u", 1, "senseb", "sense", "vss", "vss"),
-            ("xmr6", "n", "1u", "1u", 1, "od", "od", "ot", "vss"),
-            ("xmr5", "n", "0.5u", "4u", 1, "ot", "ibias", "vss", "vss"),
-            ("xmw", "n", "0.15u", "14u", 1, "sense", "vref", "vss", "vss"),
-        ),
-        tap("ntap", "vcore"),
-        *mos(
-            ("xmi4", "p", "0.6u", "0.13u", 1, "bias_ok", "senseb", "vcore", "vcore"),
-            ("xmi2", "p", "0.6u", "0.13u", 1, "senseb", "sense", "vcore", "vcore"),
-            ("xmr7", "p", "0.5u", "1u", 1, "od", "od", "vcore", "vcore"),
-            ("xmr4", "p", "1.5u", "1u", 3, "sense", "od", "vcore", "vcore"),
-            ("xmr3", "p", "2u", "1u", 4, "rd", "rd", "vcore", "vcore"),
-        ),
-    ],
     # bias and preamplifier
     [
         tap("ptap", "vss"),
@@ -503,6 +483,7 @@ comparator = block("comparator", [
             ("xm4b", "p", "1u", "0.5u", 1, "pb", "pb", "vcore", "vcore"),
             ("xm3b", "p", "1u", "0.5u", 1, "pa", "pa", "vcore", "vcore"),
             ("dummy_p4", "p", "1u", "0.5u", 1, "vcore", "vcore", "vcore", "vcore"),
+            ("xmf", "p", "0.5u", "0.13u", 1, "la", "bias_ok", "vcore", "vcore"),
             ("xm9", "p", "0.9u", "0.13u", 3, "la", "la", "vcore", "vcore"),
             ("xm11", "p", "1.45u", "0.13u", 5, "la", "lb", "vcore", "vcore"),
             ("xm12", "p", "1.45u", "0.13u", 5, "lb", "la", "vcore", "vcore"),
@@ -519,15 +500,33 @@ comparator = block("comparator", [
         ),
         tap("ptap", "vss"),
         *mos(
-            ("xmf", "p", "0.5u", "0.13u", 1, "la", "bias_ok", "vcore", "vcore"),
             ("xm15", "p", "0.5u", "0.2u", 1, "bd", "bd", "vcore", "vcore"),
             ("xm16", "p", "0.5u", "0.2u", 1, "bo", "bd", "vcore", "vcore"),
             ("xm18", "p", "0.6u", "0.13u", 1, "pass", "bo", "vcore", "vcore"),
         ),
         tap("ntap", "vcore"),
     ],
-], ["vss", "senseb tail1", "sense rt fb", "ot rd", "od", "ibias", "bias_ok", "vref", "pa", "tail2 tail3",
-    "pb", "la", "-", "lb", "bd", "bo", "pass", "vcore"],
+    # bias monitor
+    [
+        tap("ptap", "vss"),
+        *mos(
+            ("xmi3", "n", "0.3u", "0.13u", 1, "bias_ok", "senseb", "vss", "vss"),
+            ("xmi1", "n", "0.3u", "0.13u", 1, "senseb", "sense", "vss", "vss"),
+            ("xmr6", "n", "1u", "1u", 1, "od", "od", "ot", "vss"),
+            ("xmr5", "n", "0.5u", "4u", 1, "ot", "ibias", "vss", "vss"),
+            ("xmw", "n", "0.15u", "14u", 1, "sense", "vref", "vss", "vss"),
+        ),
+        tap("ntap", "vcore"),
+        *mos(
+            ("xmi4", "p", "0.6u", "0.13u", 1, "bias_ok", "senseb", "vcore", "vcore"),
+            ("xmi2", "p", "0.6u", "0.13u", 1, "senseb", "sense", "vcore", "vcore"),
+            ("xmr7", "p", "0.5u", "1u", 1, "od", "od", "vcore", "vcore"),
+            ("xmr4", "p", "1.5u", "1u", 3, "sense", "od", "vcore", "vcore"),
+            ("xmr3", "p", "2u", "1u", 4, "rd", "rd", "vcore", "vcore"),
+        ),
+    ],
+], ["vss", "tail1 tail2 tail3 ot", "rt sense", "fb senseb", "pa", "ibias", "pb", "bd od", "vref", "bo",
+    "la", "-", "lb", "pass", "bias_ok", "rd", "vcore"],
     ["fb", "vref", "ibias", "pass", "bias_ok", "vcore", "vss"])
 
 
@@ -552,8 +551,9 @@ KMID = 0.6 / (VBASE + 7.5 * VSTEP)
 KFIT = (K[0] + K[15]) / 4 + KMID / 2
 CTOTAL = CUNIT / ((K[0] - K[15]) / 15)
 CUP = KFIT * CTOTAL - 7.5 * CUNIT
-CDOWN = CTOTAL - CUP - 15 * CUNIT - 44
-CLTOP = (1000 + 13) * K[8] / (1 - K[8])
+CDOWN = CTOTAL - CUP - 15 * CUNIT - CPAR
+CLADDER, CTAPS = 1000.0, 13.0
+CLTOP = (CLADDER + CTAPS) * K[8] / (1 - K[8])
 
 
 def side(femtofarads):
@@ -563,8 +563,13 @@ def side(femtofarads):
 PIECE = 2.9      # piece pitch
 BASE = -9.0      # bottom of every piece
 RISER = 0.8      # pitch of the capacitor risers left of the rows
-BUSES = ["vout", "fb", "t8", "vss", "m0", "m1", "m2", "m3"]
-BUS_Y = {net: -8.0 + order * 0.8 for order, net in enumerate(BUSES)}
+BUSES = ["m0", "m1", "m2", "m3", "vss", "fb", "vout", "t8"]
+# Wide spacing keeps fb's share of wire capacitance small, because the
+# capacitive ratio at fb counts only on 44 fF beside the comparator input.
+BUS_Y = {net: -10.0 + order * 2.0 for order, net in enumerate(BUSES)}
+BUS_X = {}       # where each bus is tapped
+PLATES = 6.0     # bottom of every MIM
+ISLAND = 4.0     # centre of the Metal5 islands under the top plates
 
 
 def riser(cell, level, spans, net, x, y):
@@ -575,8 +580,10 @@ def riser(cell, level, spans, net, x, y):
 
 
 def ladder_row(cell, level, spans, left, lengths, wells, nodes):
-    """One row of pieces in series, a dummy at each end. nodes names the nets
-    of junctions: 0 is the start, j lies between pieces j and j + 1."""
+    """One row of pieces in series. nodes names the nets of junctions: 0 is
+    the start, j lies between pieces j and j + 1. Every piece is drawn in one
+    orientation, and a dummy of its neighbour's length ends the row on each
+    side, so the end pieces see the same surroundings as the inner ones."""
     lengths = [round(length / 0.005) * 0.005 for length in lengths]
     slots = [lengths[0], *lengths, lengths[-1]]
     xs = [left + slot * PIECE for slot in range(len(slots))]
@@ -585,9 +592,6 @@ def ladder_row(cell, level, spans, left, lengths, wells, nodes):
         cell.insert(pya.CellInstArray(index, pya.Trans(pya.Point(dbu(x), dbu(BASE)))))
     top = [BASE + length for length in slots]
     count = len(lengths)
-
-    def pad(slot, upper):
-        return BASE + (slots[slot] + 0.28 if upper else -0.28)
 
     # series jumpers, alternately at the top and the bottom
     for junction in range(1, count):
@@ -598,19 +602,19 @@ def ladder_row(cell, level, spans, left, lengths, wells, nodes):
         else:
             box(cell, METAL1, xs[junction] + 0.02, BASE - 0.43, xs[junction + 1] + 1.98, BASE - 0.13)
 
-    # taps, each in the gap beside its junction
+    # taps, each in the gap right of the first piece of its junction
     for junction, net in nodes.items():
         gap = xs[junction] + 2.0 + (PIECE - 2.0) / 2
-        upper = 0 < junction < count and junction % 2 == 1 or junction == count and count % 2 == 1
-        y = pad(min(junction, count) if not upper else junction, upper)
-        if upper and 0 < junction < count:
-            y = BASE + min(slots[junction], slots[junction + 1]) + 0.28
-        piece = junction + 1 if junction == 0 else junction
+        piece = max(junction, 1)
+        if junction in (0, count):
+            y = top[piece] + 0.28 if junction % 2 else BASE - 0.28
+        else:
+            y = min(top[junction], top[junction + 1]) + 0.28 if junction % 2 else BASE - 0.28
         box(cell, METAL1, min(gap, xs[piece] + 1.0) - PAD / 2, y - 0.15, max(gap, xs[piece] + 1.0) + PAD / 2, y + 0.15)
         via(cell, gap, y, 1, 3)
         riser(cell, level, spans, net, gap, y)
 
-    # dummies shorted and tied to vss
+    # dummies, shorted and tied to vss
     for slot in (0, count + 1):
         middle = xs[slot] + 1.0
         vertical(cell, METAL1, middle, BASE - 0.43, top[slot] + 0.43, 0.5)
@@ -639,16 +643,16 @@ def capacitor(cell, x, y, size, top_net, bottom_net, taps):
     index, _, _ = pcell("cmim", w=f"{size:.3f}u", l=f"{size:.3f}u")
     cell.insert(pya.CellInstArray(index, pya.Trans(pya.Point(dbu(x), dbu(y)))))
     island = x + 1.2
-    box(cell, TOPMETAL1, island - 0.82, -0.32, island + 0.82, y + 1.2)
+    box(cell, TOPMETAL1, island - 0.82, ISLAND - 0.63, island + 0.82, y + 1.2)
     island_bus(cell, island, top_net)
     for tap_x in taps:
         m5_to_bus(cell, tap_x, y - 0.1, bottom_net)
 
 
 def island_bus(cell, x, net):
-    square(cell, TOPVIA1, x, 0.31, 0.42)
-    square(cell, METAL5, x, 0.31, 0.62)
-    m5_to_bus(cell, x, 0.31, net)
+    square(cell, TOPVIA1, x, ISLAND, 0.42)
+    square(cell, METAL5, x, ISLAND, 0.62)
+    m5_to_bus(cell, x, ISLAND, net)
 
 
 def m5_to_bus(cell, x, y, net):
@@ -658,8 +662,6 @@ def m5_to_bus(cell, x, y, net):
     square(cell, METAL4, x, BUS_Y[net], PAD)
     BUS_X.setdefault(net, []).append(x)
 
-
-BUS_X = {}
 
 
 def divider_left(cell, level, spans):
@@ -683,26 +685,26 @@ def divider_left(cell, level, spans):
     # the trim array in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, which puts the
     # centre of every bit on the centre of the row
     x = left_lower + 2.0
-    for femtofarads, top_net, bottom_net in ((CLTOP, "vout", "t8"), (1000, "t8", "vss"),
+    for femtofarads, top_net, bottom_net in ((CLTOP, "vout", "t8"), (CLADDER, "t8", "vss"),
                                              (CUP, "vout", "fb"), (CDOWN, "fb", "vss")):
         size = round(side(femtofarads) / 0.005) * 0.005
-        capacitor(cell, x, 2.0, size, top_net, bottom_net, [x + size - 1.2])
+        capacitor(cell, x, PLATES, size, top_net, bottom_net, [x + size - 1.2])
         x += size + 4.0
     units = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
     first = x
     for bit in units:
         index, _, _ = pcell("cmim", w="1.6u", l="1.6u")
-        cell.insert(pya.CellInstArray(index, pya.Trans(pya.Point(dbu(x), dbu(2.0)))))
-        m5_to_bus(cell, x + 0.8, 1.9, f"m{bit}")
+        cell.insert(pya.CellInstArray(index, pya.Trans(pya.Point(dbu(x), dbu(PLATES)))))
+        m5_to_bus(cell, x + 0.8, PLATES - 0.1, f"m{bit}")
         x += 3.3
-    box(cell, TOPMETAL1, first - 2.0, 2.8 - 0.82, x - 3.3 + 1.6 + 0.02, 2.8 + 0.82)
-    box(cell, TOPMETAL1, first - 2.0, -0.32, first - 2.0 + 1.64, 2.8)
+    box(cell, TOPMETAL1, first - 2.0, PLATES + 0.8 - 0.82, x - 3.3 + 1.6 + 0.02, PLATES + 0.8 + 0.82)
+    box(cell, TOPMETAL1, first - 2.0, ISLAND - 0.63, first - 2.0 + 1.64, PLATES + 0.8)
     island_bus(cell, first - 2.0 + 0.82, "fb")
 
     # buses to the risers
     for order, net in enumerate(BUSES):
         x_riser = -1.2 - order * RISER
-        horizontal(cell, METAL4, BUS_Y[net], min(BUS_X[net]) - 0.25, x_riser + PAD / 2, 0.4)
+        horizontal(cell, METAL4, BUS_Y[net], min(BUS_X[net]) - 0.25, x_riser + PAD / 2, 0.3)
         via(cell, x_riser, BUS_Y[net], 3, 4)
         riser(cell, level, spans, net, x_riser, BUS_Y[net])
 
@@ -886,7 +888,7 @@ divider = block("divider", [
         ),
         tap("ntap", "vout"),
     ],
-], ["vss", "vout", *[f"t{code}" for code in range(16)], "grp0", "grp1", "grp2", "grp3", "fb", "fbh",
+], ["vss", "vout", *[f"t{code}" for code in range(16)], "grp0", "grp1", "grp2", "grp3", "-", "fb", "-", "fbh",
     "a0", "a1", "a2", "a3", "a0b", "a1b", "a2b", "a3b", "a0m a1m a2m a3m", "b0", "b1", "b2", "b3",
     "b0b", "b1b", "b2b", "b3b", "b0m b1m b2m b3m", "trim0", "trim1", "trim2", "trim3",
     "trim0b", "trim1b", "trim2b", "trim3b", "m0", "m1", "m2", "m3"],
