@@ -31,18 +31,18 @@ xct_wire_est ct vss cparasitic c=0.4p
 xcb_wire_est cb vss cparasitic c=0.4p
 
 * OUTPUT CAPACITOR
-* Unit cell on a 25 um pitch: a 23 x 23 um MIM (0.79 pF) stacked over an hv
-* nMOS decap of two 22 x 10 um fingers (1.85 pF at 1.2 V), so one unit holds
-* 2.64 pF in 625 um2. 3400 units give 9.0 nF in 2.1 mm2.
+* Unit cell on a 25 um pitch: a 23 x 23 um MIM (0.80 pF) stacked over an hv
+* nMOS decap of two 22 x 10 um fingers (1.85 pF at 1.2 V), 2.65 pF a unit at
+* tt and 2.48 pF at ss_hot, where the MIM is 10 % low (benches/units.sp).
+* 3700 units hold 9.2 nF at ss_hot in 2.3 mm2.
 xcout_mim cout vss cap_cmim w=23u l=23u m=3700
 xcout_mos vss cout vss vss sg13_hv_nmos w=44u l=10u ng=2 m=3700
 * estimate: the TopMetal2 grid across 1.5 x 1.4 mm of array
 rcout_grid_est vout cout 0.03
 
 * INPUT DECOUPLING
-* 1620 decap units without the MIM (the top metal carries vin), 3.0 nF at 3.3 V.
-* hv pMOS in an n-well tied to vin, gate to ground. The nMOS version with its
-* gate on vin stalled ngspice's step control at switching edges.
+* 1700 decap units without the MIM (the top metal carries vin), 3.2 nF at
+* 2.97 V and ss_hot. hv pMOS in an n-well tied to vin, gate to ground.
 xcin_mos cin vss cin cin sg13_hv_pmos w=44u l=10u ng=2 m=1700
 * estimate: the grid across 1 mm2 of decap
 rcin_grid_est vin cin 0.05
