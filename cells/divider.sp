@@ -122,7 +122,7 @@ xclbottom t8 vss cap_cmim w={sidebottom*1u} l={sidebottom*1u}
 * its fast ratio from capacitors of its own. A binary array steered by the trim
 * bits moves that ratio with the code, and a straight line through the
 * 0.6 V / vout(c) curve keeps it within 0.07 % of the tap ratio.
-.param cpar=44f                     ; comparator input (31 to 39 fF), 5 fF of fb wire, 4 fF of second-level diffusion
+.param cpar=80f                     ; comparator input (31 to 39 fF), second-level diffusion, and the drawn fb wire that couples to vss and the select lines less its share towards vout
 .param cside=1.6                     ; unit side in um, 4.1 fF, sets ctotal near 1.6 pF
 .param cunit={1.5f*cside*cside + 0.16f*cside}
 .param kmid={0.6/(vbase + 7.5*vstep)}

@@ -4,7 +4,7 @@ import os
 import pya
 
 KH = 0.57    # fbh detector tap fraction, as kh in cells/divider.sp
-CPAR = 44.0  # fF beside the array at fb, as cpar in cells/divider.sp
+CPAR = 80.0  # fF beside the array at fb, as cpar in cells/divider.sp
 
 OUT = "build/gds"
 PLOTS = "doc"
@@ -189,11 +189,14 @@ def wells(cell, devices, bottom, top):
         box(cell, NWELL, run[0].x + run[0].left + 0.05, bottom, run[-1].x + run[-1].right - 0.05, top)
 
 
-def block(name, groups, levels, ports, extra=None):
+class Stage:
+    """A placed pair of rows in a cell of its own, with its tracks still open."""
+
+
+def stage(name, groups, levels):
     """Two device rows over a channel. Each group of devices starts its nMOS and
     pMOS at one x. levels lists the tracks bottom to top; nets written in one
-    entry share a level and must not overlap, and "-" leaves a level empty.
-    extra draws what lies left of the rows and adds its x to the tracks."""
+    entry share a level and must not overlap, and "-" leaves a level empty."""
     cell = layout.create_cell(name)
     lower = [[device for device in group if device.kind in ("n", "ptap")] for group in groups]
     upper = [[device for device in group if device.kind in ("p", "ntap", "space")] for group in groups]
@@ -219,7 +222,7 @@ def block(name, groups, levels, ports, extra=None):
     width = x - GAP
     wells(cell, [device for group in upper for device in group], row - 1.0, row + highest + 0.5)
 
-    spans = {}
+    spans, metal3 = {}, []
     for upside in (False, True):
         rail, rail_y = rails[upside]
         horizontal(cell, METAL1, rail_y, -0.5, width + 0.5, 0.5)
@@ -260,25 +263,109 @@ def block(name, groups, levels, ports, extra=None):
                 via(cell, column.x, start, 1 if start == straps[True][0] else 2, 3)
                 vertical(cell, METAL3, column.x, track, start, 0.2)
                 via(cell, column.x, track, 2, 3)
+                metal3.append((column.x, track))
             spans.setdefault(column.net, []).append(column.x)
 
-    if extra:
-        extra(cell, level, spans)
-    for entry in levels:
-        shared = sorted((min(spans[net]), max(spans[net]), net) for net in entry.split() if net in spans)
+    part = Stage()
+    part.cell, part.level, part.levels, part.spans, part.width = cell, level, levels, spans, width
+    part.rails = {net: y for net, y in rails.values()}
+    part.metal3 = metal3
+    return part
+
+
+def tracks(part):
+    for entry in part.levels:
+        shared = sorted((min(part.spans[net]), max(part.spans[net]), net) for net in entry.split() if net in part.spans)
         for (_, right, net), (left, _, other) in zip(shared, shared[1:]):
             assert left - right > PAD + 0.25, f"{net} and {other} overlap on their level"
-    for net, xs in spans.items():
+    for net, xs in part.spans.items():
         # a track of one via still needs the least Metal2 area
-        horizontal(cell, METAL2, level[net], min(xs) - PAD / 2, max(max(xs) + PAD / 2, min(xs) + 0.5), TRACK)
+        horizontal(part.cell, METAL2, part.level[net], min(xs) - PAD / 2,
+                   max(max(xs) + PAD / 2, min(xs) + 0.5), TRACK)
+
+
+def block(name, groups, levels, ports, extra=None):
+    """One stage as a whole block. extra draws what lies left of the rows and
+    adds its x to the tracks."""
+    part = stage(name, groups, levels)
+    cell = part.cell
+    if extra:
+        extra(cell, part.level, part.spans)
+    tracks(part)
     for net in ports:
-        if net in spans:
-            xs = spans[net]
-            label(cell, METAL2, net, min(xs) - PAD / 2, level[net] - TRACK / 2, max(xs) + PAD / 2,
-                  level[net] + TRACK / 2)
+        if net in part.spans:
+            xs = part.spans[net]
+            label(cell, METAL2, net, min(xs) - PAD / 2, part.level[net] - TRACK / 2, max(xs) + PAD / 2,
+                  part.level[net] + TRACK / 2)
         else:
-            rail_y = [y for rail, y in rails.values() if rail == net][0]
-            label(cell, METAL1, net, -0.5, rail_y - 0.25, width + 0.5, rail_y + 0.25)
+            label(cell, METAL1, net, -0.5, part.rails[net] - 0.25, part.width + 0.5, part.rails[net] + 0.25)
+    return cell
+
+
+def stack(name, parts, ports):
+    """Stages stacked bottom to top, every second one mirrored, so that
+    neighbours share a rail and a well. A net in two stages climbs from the
+    track of one to the track of the next on Metal4, at an x clear of the
+    pMOS wires of both."""
+    cell = layout.create_cell(name)
+    places = []
+    for order, part in enumerate(parts):
+        mirrored = order % 2 == 1
+        offset = 0.0
+        if order:
+            shared = "vcore" if mirrored else "vss"
+            below = places[-1](parts[order - 1].rails[shared])
+            offset = below + part.rails[shared] if mirrored else below - part.rails[shared]
+        places.append(lambda y, offset=offset, mirrored=mirrored: offset - y if mirrored else offset + y)
+        cell.insert(pya.CellInstArray(part.cell.cell_index(), pya.Trans(0, mirrored, 0, dbu(offset))))
+
+    # risers
+    risers = []
+    for net in sorted({net for part in parts for net in part.spans} - {"vss", "vcore"}):
+        holders = [order for order, part in enumerate(parts) if net in part.spans]
+        for a, b in zip(holders, holders[1:]):
+            spans = parts[a].spans[net], parts[b].spans[net]
+            low, high = max(min(xs) for xs in spans), min(max(xs) for xs in spans)
+            centre = (low + high) / 2 if low <= high else (low if min(spans[0]) > max(spans[1]) else high)
+            # pMOS wires that come down past this track
+            blocked = [x for order in (a, b) for x, y in parts[order].metal3
+                       if y < parts[order].level[net] + 0.6]
+            for step in range(4000):
+                x = round(centre + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1), 3)
+                if x > 0.5 and all(abs(x - other) >= 0.6 for other in blocked) and all(abs(x - other[0]) >= 1.2 for other in risers):
+                    break
+            for xs in spans:
+                xs.append(x)
+            risers.append((x, places[a](parts[a].level[net]), places[b](parts[b].level[net])))
+    for part in parts:
+        tracks(part)
+    for x, y1, y2 in risers:
+        via(cell, x, y1, 2, 4)
+        via(cell, x, y2, 2, 4)
+        vertical(cell, METAL4, x, min(y1, y2), max(y1, y2), 0.3)
+
+    # rails joined at the left edge on Metal2
+    for net, x in (("vss", -1.0), ("vcore", -1.8)):
+        ys = sorted({round(places[order](part.rails[net]), 3) for order, part in enumerate(parts)})
+        if len(ys) == 1:
+            continue
+        for y in ys:
+            horizontal(cell, METAL1, y, x - 0.3, 0.0, 0.5)
+            via(cell, x, y, 1, 2)
+        vertical(cell, METAL2, x, ys[0], ys[-1], 0.3)
+
+    for net in ports:
+        holders = [order for order, part in enumerate(parts) if net in part.spans]
+        if holders:
+            part, place = parts[holders[0]], places[holders[0]]
+            xs, y = part.spans[net], place(part.level[net])
+            box(cell, METAL2, min(xs) - PAD / 2, y - TRACK / 2, max(xs) + PAD / 2, y + TRACK / 2)
+            label(cell, METAL2, net, min(xs) - PAD / 2, y - TRACK / 2, max(xs) + PAD / 2, y + TRACK / 2)
+        else:
+            y = places[0](parts[0].rails[net])
+            box(cell, METAL1, -0.5, y - 0.25, parts[0].width + 0.5, y + 0.25)
+            label(cell, METAL1, net, -0.5, y - 0.25, parts[0].width + 0.5, y + 0.25)
+    cell.flatten(1, True)
     return cell
 
 
@@ -310,61 +397,57 @@ def write(cell):
 
 
 # NON-OVERLAP GENERATOR
-# The phase 2 half is the mirror image of the phase 1 half about the input
-# inverter, so both phases see the same wiring. Each dead-time delay sits
-# next to the centre, beside the NOR of the other phase that it blocks.
-nonoverlap = block("nonoverlap", [[
-    tap("ptap", "vss"),
-    *mos(
-        ("xmcn5", "n", "2u", "0.13u", 2, "p1b", "c1", "vss", "vss"),
-        ("xmcn4", "n", "0.5u", "0.13u", 1, "c1", "b1", "vss", "vss"),
-        ("xmcn3", "n", "0.3u", "0.13u", 1, "b1", "n1", "vss", "vss"),
-        ("xmcn2", "n", "2u", "0.13u", 2, "p1", "a1", "vss", "vss"),
-        ("xmcn1", "n", "0.5u", "0.13u", 1, "a1", "n1", "vss", "vss"),
-        ("xman1", "n", "0.3u", "0.13u", 1, "n1", "gckb", "vss", "vss"),
-        ("xman2", "n", "0.3u", "0.13u", 1, "n1", "f2", "vss", "vss"),
-        ("xmen1", "n", "0.3u", "0.13u", 1, "e1", "p1", "vss", "vss"),
-        ("xmen2", "n", "0.3u", "0.7u", 1, "f1", "e1", "vss", "vss"),
-        ("xmin0", "n", "0.3u", "0.13u", 1, "gckb", "gck", "vss", "vss"),
-        ("xmfn2", "n", "0.3u", "0.7u", 1, "f2", "e2", "vss", "vss"),
-        ("xmfn1", "n", "0.3u", "0.13u", 1, "e2", "p2", "vss", "vss"),
-        ("xmbn2", "n", "0.3u", "0.13u", 1, "n2", "f1", "vss", "vss"),
-        ("xmbn1", "n", "0.3u", "0.13u", 1, "n2", "gck", "vss", "vss"),
-        ("xmdn1", "n", "0.5u", "0.13u", 1, "a2", "n2", "vss", "vss"),
-        ("xmdn2", "n", "2u", "0.13u", 2, "p2", "a2", "vss", "vss"),
-        ("xmdn3", "n", "0.3u", "0.13u", 1, "b2", "n2", "vss", "vss"),
-        ("xmdn4", "n", "0.5u", "0.13u", 1, "c2", "b2", "vss", "vss"),
-        ("xmdn5", "n", "2u", "0.13u", 2, "p2b", "c2", "vss", "vss"),
-    ),
-    tap("ptap", "vss"),
-    tap("ntap", "vcore"),
-    *mos(
-        ("xmcp5", "p", "4u", "0.13u", 2, "p1b", "c1", "vcore", "vcore"),
-        ("xmcp4", "p", "1u", "0.13u", 1, "c1", "b1", "vcore", "vcore"),
-        ("xmcp3", "p", "0.6u", "0.13u", 1, "b1", "n1", "vcore", "vcore"),
-        ("xmcp2", "p", "4u", "0.13u", 2, "p1", "a1", "vcore", "vcore"),
-        ("xmcp1", "p", "1u", "0.13u", 1, "a1", "n1", "vcore", "vcore"),
-        ("xmap2", "p", "1.2u", "0.13u", 1, "n1", "gckb", "k1", "vcore"),
-        ("xmap1", "p", "1.2u", "0.13u", 1, "k1", "f2", "vcore", "vcore"),
-        ("xmep1", "p", "0.3u", "0.7u", 1, "e1", "p1", "vcore", "vcore"),
-        ("xmep2", "p", "0.6u", "0.13u", 1, "f1", "e1", "vcore", "vcore"),
-    ),
-    tap("ntap", "vcore"),
-    *mos(
-        ("xmip0", "p", "0.6u", "0.13u", 1, "gckb", "gck", "vcore", "vcore"),
-        ("xmfp2", "p", "0.6u", "0.13u", 1, "f2", "e2", "vcore", "vcore"),
-        ("xmfp1", "p", "0.3u", "0.7u", 1, "e2", "p2", "vcore", "vcore"),
-        ("xmbp1", "p", "1.2u", "0.13u", 1, "k2", "f1", "vcore", "vcore"),
-        ("xmbp2", "p", "1.2u", "0.13u", 1, "n2", "gck", "k2", "vcore"),
-        ("xmdp1", "p", "1u", "0.13u", 1, "a2", "n2", "vcore", "vcore"),
-        ("xmdp2", "p", "4u", "0.13u", 2, "p2", "a2", "vcore", "vcore"),
-        ("xmdp3", "p", "0.6u", "0.13u", 1, "b2", "n2", "vcore", "vcore"),
-        ("xmdp4", "p", "1u", "0.13u", 1, "c2", "b2", "vcore", "vcore"),
-        ("xmdp5", "p", "4u", "0.13u", 2, "p2b", "c2", "vcore", "vcore"),
-    ),
-    tap("ntap", "vcore"),
-]], ["p1b p2b", "c1 c2", "b1 b2", "a1 a2", "n1 n2", "p1 p2", "e1 e2", "gckb", "f1", "f2", "gck", "k1 k2"],
-    ["gck", "p1", "p1b", "p2", "p2b", "vcore", "vss"])
+# One stage a phase, the phase 2 stage mirrored over the phase 1 stage about
+# their shared vcore rail, so both phases see the same wiring. Each dead-time
+# delay sits left of its own NOR, so the cross-coupled f1 and f2 climb
+# straight to the other NOR through the gap between the two.
+def phase(number, nor, drivers, delay, other, clock):
+    p, pb, e, f = f"p{number}", f"p{number}b", f"e{number}", f"f{number}"
+    out, k, a, b, c = f"n{number}", f"k{number}", f"a{number}", f"b{number}", f"c{number}"
+    return [
+        # delay, then a gap for the two risers
+        [tap("ptap", "vss"),
+         *mos((f"xm{delay}n1", "n", "0.3u", "0.13u", 1, e, p, "vss", "vss"),
+              (f"xm{delay}n2", "n", "0.3u", "0.45u", 1, f, e, "vss", "vss")),
+         tap("ntap", "vcore"),
+         *mos((f"xm{delay}p1", "p", "0.3u", "0.45u", 1, e, p, "vcore", "vcore"),
+              (f"xm{delay}p2", "p", "0.6u", "0.13u", 1, f, e, "vcore", "vcore")),
+         Device("space", "space", "2.4")],
+        # NOR of the clock and the other phase's delay
+        [*mos((f"xm{nor}n2", "n", "0.3u", "0.13u", 1, out, other, "vss", "vss"),
+              (f"xm{nor}n1", "n", "0.3u", "0.13u", 1, out, clock, "vss", "vss"),
+              (f"xm{nor}p1", "p", "1.2u", "0.13u", 1, k, other, "vcore", "vcore"),
+              (f"xm{nor}p2", "p", "1.2u", "0.13u", 1, out, clock, k, "vcore"))],
+        # driver chains
+        [*mos((f"xm{drivers}n1", "n", "0.5u", "0.13u", 1, a, out, "vss", "vss"),
+              (f"xm{drivers}n3", "n", "0.3u", "0.13u", 1, b, out, "vss", "vss"),
+              (f"xm{drivers}n4", "n", "0.5u", "0.13u", 1, c, b, "vss", "vss"),
+              (f"xm{drivers}n5", "n", "2u", "0.13u", 2, pb, c, "vss", "vss"),
+              (f"xm{drivers}n2", "n", "2u", "0.13u", 2, p, a, "vss", "vss")),
+         tap("ptap", "vss"),
+         *mos((f"xm{drivers}p1", "p", "1u", "0.13u", 1, a, out, "vcore", "vcore"),
+              (f"xm{drivers}p3", "p", "0.6u", "0.13u", 1, b, out, "vcore", "vcore"),
+              (f"xm{drivers}p4", "p", "1u", "0.13u", 1, c, b, "vcore", "vcore"),
+              (f"xm{drivers}p5", "p", "4u", "0.13u", 2, pb, c, "vcore", "vcore"),
+              (f"xm{drivers}p2", "p", "4u", "0.13u", 2, p, a, "vcore", "vcore")),
+         tap("ntap", "vcore")],
+    ]
+
+
+def length(devices):
+    return sum(device.right - device.left for device in devices) + GAP * (len(devices) - 1)
+
+
+# input inverter on the phase 1 stage, an equal gap on the phase 2 stage
+inverter = [tap("ptap", "vss"), *mos(("xmin0", "n", "0.3u", "0.13u", 1, "gckb", "gck", "vss", "vss")),
+            tap("ntap", "vcore"), *mos(("xmip0", "p", "0.6u", "0.13u", 1, "gckb", "gck", "vcore", "vcore"))]
+gap = Device("space", "space", str(max(length(inverter[:2]), length(inverter[2:]))))
+nonoverlap = stack("nonoverlap", [
+    stage("nonoverlap_1", [inverter, *phase(1, "a", "c", "e", "f2", "gckb")],
+          ["p1", "gckb a1", "f1 n1", "e1 k1 b1", "f2 c1", "gck p1b"]),
+    stage("nonoverlap_2", [[gap], *phase(2, "b", "d", "f", "f1", "gck")],
+          ["p2", "gck a2", "f2 n2", "e2 k2 b2", "f1 c2", "p2b"]),
+], ["gck", "p1", "p1b", "p2", "p2b", "vcore", "vss"])
 
 
 # CLOCK GATE
@@ -431,103 +514,101 @@ clock_gate = block("clock_gate", [[
 
 
 # COMPARATOR
-# Groups run from the bias and preamplifier through the decision stage and
-# buffer to the bias monitor, so most nets stay inside one group. A DC net or
-# an empty level lies between the tracks of each differential pair.
-# Input pair and its bleed loads: two halves of each device in ABBA order
-# with a dummy at each end. Diode loads likewise. The decision pair, its diode
-# loads and its cross-coupled pair are each placed as a mirrored pair about
-# one centre.
-comparator = block("comparator", [
-    # bias and preamplifier
-    [
-        tap("ptap", "vss"),
-        *mos(
-            ("xmb", "n", "5u", "1u", 5, "ibias", "ibias", "vss", "vss"),
-            ("xmr1", "n", "1u", "1u", 1, "rt", "ibias", "vss", "vss"),
-            ("xmr2", "n", "2u", "1u", 2, "rd", "vref", "rt", "vss"),
-            ("xmt1", "n", "8u", "1u", 8, "tail1", "ibias", "vss", "vss"),
-            ("dummy_n1", "n", "4u", "1u", 1, "vss", "vss", "vss", "vss"),
-            ("xm1a", "n", "4u", "1u", 1, "pa", "fb", "tail1", "vss"),
-            ("xm2a", "n", "4u", "1u", 1, "pb", "vref", "tail1", "vss"),
-            ("xm2b", "n", "4u", "1u", 1, "pb", "vref", "tail1", "vss"),
-            ("xm1b", "n", "4u", "1u", 1, "pa", "fb", "tail1", "vss"),
-            ("dummy_n2", "n", "4u", "1u", 1, "vss", "vss", "vss", "vss"),
-        ),
-        tap("ntap", "vcore"),
-        *mos(
-            ("dummy_p1", "p", "0.5u", "1u", 1, "vcore", "vcore", "vcore", "vcore"),
-            ("xmc1a", "p", "3u", "1u", 6, "pa", "rd", "vcore", "vcore"),
-            ("xmc2a", "p", "3u", "1u", 6, "pb", "rd", "vcore", "vcore"),
-        ),
-        tap("ntap", "vcore"),
-        *mos(
-            ("xmc2b", "p", "3u", "1u", 6, "pb", "rd", "vcore", "vcore"),
-            ("xmc1b", "p", "3u", "1u", 6, "pa", "rd", "vcore", "vcore"),
-            ("dummy_p2", "p", "0.5u", "1u", 1, "vcore", "vcore", "vcore", "vcore"),
-        ),
-    ],
-    # decision stage under the diode loads, tails outside
-    [
-        tap("ptap", "vss"),
-        *mos(
-            ("xmt2", "n", "10u", "1u", 10, "tail2", "ibias", "vss", "vss"),
-            ("xm7", "n", "1.5u", "0.15u", 1, "la", "pa", "tail2", "vss"),
-            ("xm8", "n", "1.5u", "0.15u", 1, "lb", "pb", "tail2", "vss"),
-        ),
-        tap("ntap", "vcore"),
-        *mos(
-            ("dummy_p3", "p", "1u", "0.5u", 1, "vcore", "vcore", "vcore", "vcore"),
-            ("xm3a", "p", "1u", "0.5u", 1, "pa", "pa", "vcore", "vcore"),
-            ("xm4a", "p", "1u", "0.5u", 1, "pb", "pb", "vcore", "vcore"),
-            ("xm4b", "p", "1u", "0.5u", 1, "pb", "pb", "vcore", "vcore"),
-            ("xm3b", "p", "1u", "0.5u", 1, "pa", "pa", "vcore", "vcore"),
-            ("dummy_p4", "p", "1u", "0.5u", 1, "vcore", "vcore", "vcore", "vcore"),
-            ("xmf", "p", "0.5u", "0.13u", 1, "la", "bias_ok", "vcore", "vcore"),
-            ("xm9", "p", "0.9u", "0.13u", 3, "la", "la", "vcore", "vcore"),
-            ("xm11", "p", "1.45u", "0.13u", 5, "la", "lb", "vcore", "vcore"),
-            ("xm12", "p", "1.45u", "0.13u", 5, "lb", "la", "vcore", "vcore"),
-            ("xm10", "p", "0.9u", "0.13u", 3, "lb", "lb", "vcore", "vcore"),
-        ),
-    ],
-    # output buffer and inverter
-    [
-        *mos(
-            ("xm13", "n", "0.6u", "0.13u", 1, "bd", "la", "tail3", "vss"),
-            ("xmt3", "n", "0.3u", "1.3u", 1, "tail3", "bd", "vss", "vss"),
-            ("xm14", "n", "0.6u", "0.13u", 1, "bo", "lb", "tail3", "vss"),
-            ("xm17", "n", "0.3u", "0.13u", 1, "pass", "bo", "vss", "vss"),
-        ),
-        tap("ptap", "vss"),
-        *mos(
-            ("xm15", "p", "0.5u", "0.2u", 1, "bd", "bd", "vcore", "vcore"),
-            ("xm16", "p", "0.5u", "0.2u", 1, "bo", "bd", "vcore", "vcore"),
-            ("xm18", "p", "0.6u", "0.13u", 1, "pass", "bo", "vcore", "vcore"),
-        ),
-        tap("ntap", "vcore"),
-    ],
-    # bias monitor
-    [
-        tap("ptap", "vss"),
-        *mos(
-            ("xmi3", "n", "0.3u", "0.13u", 1, "bias_ok", "senseb", "vss", "vss"),
-            ("xmi1", "n", "0.3u", "0.13u", 1, "senseb", "sense", "vss", "vss"),
-            ("xmr6", "n", "1u", "1u", 1, "od", "od", "ot", "vss"),
-            ("xmr5", "n", "0.5u", "4u", 1, "ot", "ibias", "vss", "vss"),
-            ("xmw", "n", "0.15u", "14u", 1, "sense", "vref", "vss", "vss"),
-        ),
-        tap("ntap", "vcore"),
-        *mos(
-            ("xmi4", "p", "0.6u", "0.13u", 1, "bias_ok", "senseb", "vcore", "vcore"),
-            ("xmi2", "p", "0.6u", "0.13u", 1, "senseb", "sense", "vcore", "vcore"),
-            ("xmr7", "p", "0.5u", "1u", 1, "od", "od", "vcore", "vcore"),
-            ("xmr4", "p", "1.5u", "1u", 3, "sense", "od", "vcore", "vcore"),
-            ("xmr3", "p", "2u", "1u", 4, "rd", "rd", "vcore", "vcore"),
-        ),
-    ],
-], ["vss", "tail1 tail2 tail3 ot", "rt sense", "fb senseb", "pa", "ibias", "pb", "bd od", "vref", "bo",
-    "la", "-", "lb", "pass", "bias_ok", "rd", "vcore"],
-    ["fb", "vref", "ibias", "pass", "bias_ok", "vcore", "vss"])
+# One line a schematic device: kind, w and l in um, fingers, drain, gate, source.
+COMPARATOR = {
+    "xmb": ("n", 5, 1, 5, "ibias", "ibias", "vss"),
+    "xmr1": ("n", 4, 1, 4, "rt", "ibias", "vss"),
+    "xmr2": ("n", 5.2, 1, 4, "rd", "vref", "rt"),
+    "xmr3": ("p", 8, 1, 8, "rd", "rd", "vcore"),
+    "xmt1": ("n", 12, 1, 12, "tail1", "ibias", "vss"),
+    "xm1": ("n", 8, 1, 2, "pa", "fb", "tail1"),
+    "xm2": ("n", 8, 1, 2, "pb", "vref", "tail1"),
+    "xmc1": ("p", 10, 1, 10, "pa", "rd", "vcore"),
+    "xmc2": ("p", 10, 1, 10, "pb", "rd", "vcore"),
+    "xm3": ("p", 2, 0.5, 2, "pa", "pa", "vcore"),
+    "xm4": ("p", 2, 0.5, 2, "pb", "pb", "vcore"),
+    "xmt2": ("n", 10, 1, 10, "tail2", "ibias", "vss"),
+    "xm7": ("n", 3, 0.15, 2, "la", "pa", "tail2"),
+    "xm8": ("n", 3, 0.15, 2, "lb", "pb", "tail2"),
+    "xm9": ("p", 1.2, 0.13, 4, "la", "la", "vcore"),
+    "xm10": ("p", 1.2, 0.13, 4, "lb", "lb", "vcore"),
+    "xm11": ("p", 2.1, 0.13, 7, "la", "lb", "vcore"),
+    "xm12": ("p", 2.1, 0.13, 7, "lb", "la", "vcore"),
+    "xmf": ("p", 0.5, 0.13, 1, "la", "bias_ok", "vcore"),
+    "xmt3": ("n", 0.3, 1.3, 1, "tail3", "bd", "vss"),
+    "xm13": ("n", 0.6, 0.13, 1, "bd", "la", "tail3"),
+    "xm14": ("n", 0.6, 0.13, 1, "bo", "lb", "tail3"),
+    "xm15": ("p", 0.5, 0.2, 1, "bd", "bd", "vcore"),
+    "xm16": ("p", 1, 0.2, 2, "bo", "bd", "vcore"),
+    "xm17": ("n", 0.3, 0.13, 1, "pass", "bo", "vss"),
+    "xm18": ("p", 0.6, 0.13, 1, "pass", "bo", "vcore"),
+    "xmr5": ("n", 0.5, 4, 1, "ot", "ibias", "vss"),
+    "xmr6": ("n", 1, 1, 1, "od", "od", "ot"),
+    "xmr7": ("p", 0.5, 1, 1, "od", "od", "vcore"),
+    "xmr4": ("p", 1.5, 1, 3, "sense", "od", "vcore"),
+    "xmw": ("n", 0.15, 14, 1, "sense", "vref", "vss"),
+    "xmi1": ("n", 0.3, 0.13, 1, "senseb", "sense", "vss"),
+    "xmi2": ("p", 0.6, 0.13, 1, "senseb", "sense", "vcore"),
+    "xmi3": ("n", 0.3, 0.13, 1, "bias_ok", "senseb", "vss"),
+    "xmi4": ("p", 0.6, 0.13, 1, "bias_ok", "senseb", "vcore"),
+}
+
+
+def part(name, suffix="", share=1):
+    kind, width, length, fingers, drain, gate, source = COMPARATOR[name]
+    assert share == 1 or fingers % share == 0 or fingers == 1, f"{name} does not split"
+    return Device(name + suffix, kind, f"{width / share:g}u", f"{length:g}u", max(fingers // share, 1),
+                  drain, gate, source, "vss" if kind == "n" else "vcore")
+
+
+def halves(name):
+    return part(name, "a", 2), part(name, "b", 2)
+
+
+def dummy(name, order):
+    """One finger of name's halves, every terminal on its rail."""
+    kind, width, length, fingers, *_ = COMPARATOR[name]
+    rail = "vss" if kind == "n" else "vcore"
+    finger = width / max(fingers, 2) if fingers > 1 else width / 2
+    return Device(f"dummy_{name}_{order}", kind, f"{finger:g}u", f"{length:g}u", 1, rail, rail, rail, rail)
+
+
+# Four stages stacked from the preamplifier up to the bias monitor, so each
+# signal net runs between neighbours only. The input pair and the diode
+# loads are split into halves in ABBA order with dummies at the ends, and the
+# bleed loads are interdigitated ABAB about the diodes, so pa and pb run the
+# same length. The decision stage and the buffer sit above the input pair, in
+# mirrored pairs about one centre. Each differential pair's tracks are kept
+# apart by a DC net.
+xm1a, xm1b = halves("xm1")
+xm2a, xm2b = halves("xm2")
+xmc1a, xmc1b = halves("xmc1")
+xmc2a, xmc2b = halves("xmc2")
+xm3a, xm3b = halves("xm3")
+xm4a, xm4b = halves("xm4")
+comparator = stack("comparator", [
+    stage("comparator_preamplifier", [
+        [dummy("xm1", 1), xm1a, xm2a, xm2b, xm1b, dummy("xm1", 2), tap("ptap", "vss"),
+         tap("ntap", "vcore"), xmc1a, xmc2a, dummy("xm3", 1), xm3a, xm4a, tap("ntap", "vcore"), xm4b, xm3b,
+         dummy("xm3", 2), xmc1b, xmc2b, tap("ntap", "vcore")],
+        [tap("ptap", "vss"), part("xmt1"), part("xmr1"), part("xmr2"), part("xmb"), tap("ptap", "vss"),
+         part("xmr3"), tap("ntap", "vcore")],
+    ], ["vss", "-", "pa", "-", "pb", "-", "fb rt", "tail1", "vref", "ibias", "rd", "vcore"]),
+    stage("comparator_decision", [
+        [tap("ptap", "vss"), part("xm7"), part("xm8"), tap("ptap", "vss"),
+         tap("ntap", "vcore"), part("xmf"), part("xm9"), part("xm11"), part("xm12"), part("xm10"), tap("ntap", "vcore")],
+        [part("xmt2"), tap("ptap", "vss")],
+    ], ["pa", "-", "pb", "tail2", "ibias", "la", "-", "lb", "bias_ok"]),
+    stage("comparator_buffer", [
+        [tap("ptap", "vss"), part("xm13"), part("xmt3"), part("xm14"), part("xm17"), tap("ptap", "vss"),
+         tap("ntap", "vcore"), part("xm15"), part("xm16"), part("xm18"), tap("ntap", "vcore")],
+    ], ["la", "-", "lb", "tail3", "bd", "pass", "bo"]),
+    stage("comparator_monitor", [
+        [tap("ptap", "vss"), part("xmi3"), part("xmi1"), part("xmr6"), part("xmr5"), part("xmw"),
+         tap("ptap", "vss"), part("xmi4"), part("xmi2"), tap("ntap", "vcore"), part("xmr7"), part("xmr4"),
+         tap("ntap", "vcore")],
+    ], ["ot", "ibias", "od", "vref", "sense", "senseb", "bias_ok"]),
+], ["fb", "vref", "ibias", "pass", "bias_ok", "vcore", "vss"])
 
 
 # DIVIDER
@@ -565,7 +646,7 @@ BASE = -9.0      # bottom of every piece
 RISER = 0.8      # pitch of the capacitor risers left of the rows
 BUSES = ["m0", "m1", "m2", "m3", "vss", "fb", "vout", "t8"]
 # Wide spacing keeps fb's share of wire capacitance small, because the
-# capacitive ratio at fb counts only on 44 fF beside the comparator input.
+# capacitive ratio at fb counts on only a small cpar beside the comparator input.
 BUS_Y = {net: -10.0 + order * 2.0 for order, net in enumerate(BUSES)}
 BUS_X = {}       # where each bus is tapped
 PLATES = 6.0     # bottom of every MIM
