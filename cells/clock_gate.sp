@@ -57,24 +57,4 @@ XMGP1 gb ckd vcore vcore sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88
 XMGP2 gb q vcore vcore sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
 XMGN3 gck gb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the two inputs of the non-overlap generator
 XMGP3 gck gb vcore vcore sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the nMOS for equal edges
-
-* WIRE LOAD ESTIMATES
-* about 0.15 fF a um of Metal1 or Metal2 with its neighbours, until the core is extracted
-xckb_wire_est ckb vss cparasitic c=3f  ; inverted clock to the delay line and hold, 20 um
-xc1_wire_est c1 vss cparasitic c=1f  ; 7 um
-xc2_wire_est c2 vss cparasitic c=1f  ; 7 um
-xckd_wire_est ckd vss cparasitic c=3f  ; delayed clock across to the AND, 20 um
-xckdb_wire_est ckdb vss cparasitic c=1.5f  ; 10 um
-xhold_wire_est hold vss cparasitic c=3f  ; two transmission gates, 20 um
-xholdb_wire_est holdb vss cparasitic c=3f  ; 20 um
-xh1_wire_est h1 vss cparasitic c=1f  ; stack node, 7 um
-xnd_wire_est nd vss cparasitic c=2f  ; 13 um
-xa1_wire_est a1 vss cparasitic c=1f  ; stack node
-xa2_wire_est a2 vss cparasitic c=1f  ; stack node
-xdd_wire_est dd vss cparasitic c=1.5f  ; 10 um
-xx_wire_est x vss cparasitic c=1.5f  ; latch node, 10 um
-xxb_wire_est xb vss cparasitic c=1.5f  ; 10 um
-xq_wire_est q vss cparasitic c=1.5f  ; 10 um
-xgb_wire_est gb vss cparasitic c=1.5f  ; 10 um
-xg1_wire_est g1 vss cparasitic c=1f  ; stack node
 .ends clock_gate

@@ -53,22 +53,4 @@ XMFN1 e2 p2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 XMFP1 e2 p2 vcore vcore sg13_lv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
 XMFN2 f2 e2 vss vss sg13_lv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
 XMFP2 f2 e2 vcore vcore sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
-
-* WIRE LOAD ESTIMATES
-* about 0.15 fF a um of Metal1 or Metal2 with its neighbours, until the core is extracted
-xgckb_wire_est gckb vss cparasitic c=2f  ; to the phase 1 NOR, 13 um
-xk1_wire_est k1 vss cparasitic c=1f  ; stack node
-xn1_wire_est n1 vss cparasitic c=2f  ; two driver chains, 13 um
-xk2_wire_est k2 vss cparasitic c=1f  ; stack node
-xn2_wire_est n2 vss cparasitic c=2f  ; 13 um
-xa1_wire_est a1 vss cparasitic c=1.5f  ; 10 um
-xb1_wire_est b1 vss cparasitic c=1f  ; 7 um
-xc1_wire_est c1 vss cparasitic c=1.5f  ; 10 um
-xa2_wire_est a2 vss cparasitic c=1.5f  ; 10 um
-xb2_wire_est b2 vss cparasitic c=1f  ; 7 um
-xc2_wire_est c2 vss cparasitic c=1.5f  ; 10 um
-xe1_wire_est e1 vss cparasitic c=1.5f  ; 10 um
-xf1_wire_est f1 vss cparasitic c=3f  ; across to the phase 2 NOR, 20 um
-xe2_wire_est e2 vss cparasitic c=1.5f  ; 10 um
-xf2_wire_est f2 vss cparasitic c=3f  ; across to the phase 1 NOR, 20 um
 .ends nonoverlap
