@@ -89,3 +89,64 @@ repository show today; figures and the runs that made them are in the README.
      - The trim run is always at 25 C, 3.3 V and vcore 1.2 V with the corner's process and the sample's mismatch; the code is then held at the corner's rail and temperature
      - fixed in the regulation bench; the population bench is not built
      - regulation bench (trim_read at 25 C, 3.3 V, 1.2 V; loads at the corner)
+
+Review of the first landing
+---------------------------
+
+The first cut of the whole converter was read as a design review: netlists,
+benches, one waveform a corner, and a bisection of the failing runs on copies
+of the decks. Each finding was checked by a simulation or by the project's own
+logs. The status column is from the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 10 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - D1
+     - The decap units were written ``w=22u ng=2``, which is 220 um2 of gate, not 440. Cout was 5.9 nF and the input decoupling 1.5 nF; ripple 60 mV at tt and 83 mV at ff_cold
+     - high
+     - Units of two 22 um fingers (``w=44u ng=2``), 3700 output units and 1700 input units, so both hold at the low MIM corner (doc/notes/decap-unit-width.md)
+     - STATUS_D1
+     - units bench (cout_units, cin_units) and the loop's droop (cout_in_loop), every corner
+   * - D2
+     - About a third of the whole-converter runs stopped with 'timestep too small': a latch flipping inside a long step sends Newton to kilovolts and the PSP models to NaN
+     - high
+     - A 50 ps maximum step in every whole-converter and stage deck, no repeat in the regulation bench, options that did not help removed; itl1=1000 kept, because without it the operating point at ss, 25 C failed (doc/notes/loop-convergence.md)
+     - STATUS_D2
+     - every whole-converter run at four corners and three samples in the CI run
+   * - D3
+     - The 40 um start-up segment of S3 carried at most 3.7 mA into 0.90 V at ss_hot, so start-up into 240 Ohm stalled and en low under 5 mA trapped vout near 0.73 V
+     - high
+     - Start-up segment of 160 um and main segment of 200 um (360 um as before): 8.5 mA into 1.05 V at ss_hot, plate -0.14 V at ff_cold with vout at 0 V (doc/notes/startup-segment-stall.md)
+     - STATUS_D3
+     - regulation bench start-up (startup_time, startup_peak, plate_min_startup) and enable_gap bench (enable_gap_recovery), every corner
+   * - D4
+     - A missing start-up time was printed on an 'error:' line, so signoff set aside every figure of that run
+     - medium
+     - A plain note, so only the missing figure is missing
+     - fixed
+     - regulation bench at every corner
+   * - D5
+     - The core cells carried no wire loads; comparator delay 4.74 ns and longest dead time 1.26 ns at the slow corners, against 5 and 1.5 ns
+     - medium
+     - Wire estimates on the core's inner nodes, then the drawn and extracted core in the loop
+     - STATUS_D5
+     - comparator and phases benches, the stage bench with the extracted non-overlap and clock gate, the analog configurations of the drawn blocks
+   * - D6
+     - gate_edges loaded the non-overlap outputs with MIM capacitors
+     - low
+     - The three level shifters on vin and 20 fF of phase wire are the load
+     - fixed
+     - gate_edges bench (gate_no_runt, gate_full_phase)
+   * - D7
+     - CI took 46 minutes on 8 cores and the regulation bench 25 to 35 minutes a corner
+     - medium
+     - Start-up, four loads and efficiency in one run a corner; mismatch samples run only the trim and the loads; shorter load windows, enable gap and load step; the trim check run dropped
+     - STATUS_D7
+     - doc/budgets.rst from the CI log
