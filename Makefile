@@ -28,5 +28,62 @@ loop: setup
 signoff: setup
 	signoff run $(CONFIG)
 
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, two simulations at a time. Passives can't be moved by --at, so the
+# passive crossings are corners of a configuration written under build/.
+CROSS_DIR := build/crossings
+CROSS_CONFIG := $(CROSS_DIR)/crossings.toml
+CROSS_BENCHES := comparator phases divider gate_edges comparator_startup stage vin_alone
+CROSSINGS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
+CROSS_ARGS_ss_cold_high := --corner ss_cold --at vdd=3.63,vcore=1.32
+CROSS_ARGS_ff_hot_low := --corner ff_cold --at temp=105,vdd=2.97,vcore=1.08
+CROSS_ARGS_ss_passives_fast := --corner ss_passives_fast
+CROSS_ARGS_ff_passives_slow := --corner ff_passives_slow
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),$(CROSS_DIR)/$(b).$(c)/rc))
+
+crossings: setup
+	rm -rf $(CROSS_DIR)
+	mkdir -p $(CROSS_DIR)
+	$(MAKE) --no-print-directory -j2 $(CROSS_RUNS)
+	$(MAKE) --no-print-directory $(CROSS_DIR)/summary.md
+
+$(CROSS_CONFIG):
+	mkdir -p $(CROSS_DIR)
+	printf '%s\n' \
+	  'include = "$(CONFIG)"' \
+	  '' \
+	  '[[corner]]' 'name = "ss_passives_fast"' 'process = "ss"' 'vdd = 2.97' 'temp = -40' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vcore = 1.08}' \
+	  '' \
+	  '[[corner]]' 'name = "ff_passives_slow"' 'process = "ff"' 'vdd = 3.63' 'temp = -40' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vcore = 1.32}' > $@
+
+# a run that fails is kept with its exit code and log, never repeated
+$(CROSS_DIR)/%/rc: $(CROSS_CONFIG)
+	bench=$$(echo $* | cut -d. -f1); crossing=$$(echo $* | cut -d. -f2); \
+	case $$crossing in \
+	  ss_cold_high) args="$(CROSS_ARGS_ss_cold_high)" ;; \
+	  ff_hot_low) args="$(CROSS_ARGS_ff_hot_low)" ;; \
+	  ss_passives_fast) args="$(CROSS_ARGS_ss_passives_fast)" ;; \
+	  ff_passives_slow) args="$(CROSS_ARGS_ff_passives_slow)" ;; \
+	esac; \
+	echo "signoff sim $(CROSS_CONFIG) $$bench $$args --out $(CROSS_DIR)/$*" > $(CROSS_DIR)/$*.command; \
+	status=0; signoff sim $(CROSS_CONFIG) $$bench $$args --out $(CROSS_DIR)/$* \
+	  > $(CROSS_DIR)/$*.log 2>&1 || status=$$?; \
+	echo $$status > $@
+
+$(CROSS_DIR)/summary.md: $(CROSS_RUNS)
+	{ echo '| Bench | Crossing | Exit | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |'; \
+	  echo '|---|---|---|---|---|---|---|---|---|---|---|'; \
+	  for bench in $(CROSS_BENCHES); do for crossing in $(CROSSINGS); do \
+	    run=$(CROSS_DIR)/$$bench.$$crossing; table=$$run/spec/table.md; \
+	    rows=$$(tail -n +3 $$table 2>/dev/null); \
+	    if [ -z "$$rows" ]; then \
+	      echo "| $$bench | $$crossing | $$(cat $$run/rc) | no judged row | | | | | | | FAIL: see $$run.log |"; \
+	    else echo "$$rows" | sed "s/^|/| $$bench | $$crossing | $$(cat $$run/rc) |/"; fi; \
+	  done; done; } > $@
+	cat $@
+
 clean:
 	rm -rf build

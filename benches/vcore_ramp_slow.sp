@@ -1,44 +1,36 @@
 halfrail core rail ramped in 10 us under a live input, en tied to the core rail
 .include $ROOT/cells/halfrail.sp
 
-* vin is up from the start, en follows vcore and the output carries 0.5 mA.
-.param tstop=12.5u
+.param tstop=10.5u
 
-* the clock and en drivers sit on the ramped rail, so their swing follows it
-.subckt ramp_case vin_src vcore_src vref_src clk_unit vout
-bclk clk_src 0 v = v(vcore_src) * v(clk_unit)
+* SUPPLIES AND SOURCES
+vvin vin_src 0 {vdd}
 rvin vin_src vin_l 0.2
 lvin vin_l vin 1n
-* 10 Ohm across the bond wire is its loss above 1 GHz, and it keeps the 1 nH from
-* ringing with the decoupling, which stalls ngspice's step control
-rvin_damp vin_l vin 10
+vvcore vcore_src 0 pwl(0 0 10u {vcore})
 rvcore vcore_src vcore 1
+* the clock driver sits on the ramped rail, so its swing follows it
+vclk clk_unit 0 pulse(0 1 5n 100p 100p 12.4n 25n)
+bclk clk_src 0 v = v(vcore_src) * v(clk_unit)
 rclk clk_src clk 50
+vvref vref_src 0 0.6
 rvref vref_src vref 1k
 iibias vcore_src ibias 5u
 ren vcore en 1k
+
 xdut vin vcore 0 vout vref ibias clk en 0 0 0 vcore halfrail
 * a resistor rather than a sink, so an output that never starts is not pulled below ground
 rload vout 0 2.4k
-.ends ramp_case
 
-vvin vin_src 0 {vdd}
-vvref vref_src 0 0.6
-vclk clk_unit 0 pulse(0 1 5n 100p 100p 12.4n 25n)
-vslow slow_src 0 pwl(0 0 0.5u 0 10.5u {vcore})
-xslow vin_src slow_src vref_src clk_unit vout_slow ramp_case
-
-* a tighter tolerance than the loop's, which lets these runs past the
-* switching edges where ngspice's step control stalls (doc/notes/loop-convergence.md)
-.options method=gear reltol=1e-4
-.tran 1n {tstop}
+.options method=gear
+.tran 0.5n {tstop} 0 50p
 
 .control
-save v(vout_slow)
+save v(vout)
 run
-meas tran slow_peak max v(vout_slow)
-meas tran slow_end avg v(vout_slow) from=12u to=12.5u
-echo "peak_v = $&slow_peak"
-echo "end_v = $&slow_end"
+meas tran ramp_peak max v(vout)
+meas tran ramp_end avg v(vout) from=10u to=10.5u
+echo "peak_v = $&ramp_peak"
+echo "end_v = $&ramp_end"
 .endc
 .end
