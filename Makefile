@@ -36,11 +36,12 @@ CROSS_DIR := build/crossings
 CROSS_CONFIG := $(CROSS_DIR)/crossings.toml
 CROSS_BENCHES := comparator phases divider gate_edges comparator_startup stage vin_alone
 CROSSINGS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
-CROSS_ARGS_ss_cold_high := --corner ss_cold --at vdd=3.63,vcore=1.32
-CROSS_ARGS_ff_hot_low := --corner ff_cold --at temp=105,vdd=2.97,vcore=1.08
-CROSS_ARGS_ss_passives_fast := --corner ss_passives_fast
-CROSS_ARGS_ff_passives_slow := --corner ff_passives_slow
-CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),$(CROSS_DIR)/$(b).$(c)/rc))
+# corner, then the values that --at moves off it (none for the passive crossings)
+CROSS_AT_ss_cold_high := ss_cold temp= vdd=3.63 vcore=1.32
+CROSS_AT_ff_hot_low := ff_cold temp=105 vdd=2.97 vcore=1.08
+CROSS_AT_ss_passives_fast := ss_passives_fast temp= vdd= vcore=
+CROSS_AT_ff_passives_slow := ff_passives_slow temp= vdd= vcore=
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),$(CROSS_DIR)/$(b).$(c).rc))
 
 crossings: setup
 	rm -rf $(CROSS_DIR)
@@ -60,16 +61,16 @@ $(CROSS_CONFIG):
 	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vcore = 1.32}' > $@
 
 # a run that fails is kept with its exit code and log, never repeated
-$(CROSS_DIR)/%/rc: $(CROSS_CONFIG)
-	bench=$$(echo $* | cut -d. -f1); crossing=$$(echo $* | cut -d. -f2); \
-	case $$crossing in \
-	  ss_cold_high) args="$(CROSS_ARGS_ss_cold_high)" ;; \
-	  ff_hot_low) args="$(CROSS_ARGS_ff_hot_low)" ;; \
-	  ss_passives_fast) args="$(CROSS_ARGS_ss_passives_fast)" ;; \
-	  ff_passives_slow) args="$(CROSS_ARGS_ff_passives_slow)" ;; \
-	esac; \
-	echo "signoff sim $(CROSS_CONFIG) $$bench $$args --out $(CROSS_DIR)/$*" > $(CROSS_DIR)/$*.command; \
-	status=0; signoff sim $(CROSS_CONFIG) $$bench $$args --out $(CROSS_DIR)/$* \
+$(CROSS_DIR)/%.rc: $(CROSS_CONFIG)
+	bench=$$(echo $* | cut -d. -f1); \
+	set -- $(CROSS_AT_$(lastword $(subst ., ,$*))); corner=$$1; shift; args="--corner $$corner"; \
+	for setting in "$$@"; do \
+	  name=$${setting%%=*}; value=$${setting#*=}; \
+	  if [ -n "$$value" ] && { [ $$name = temp ] || grep -q "{$$name" benches/$$bench.sp; }; then \
+	    args="$$args --at $$setting"; fi; \
+	done; \
+	echo "signoff sim $(CROSS_CONFIG) $$bench $$args -j 1 --samples 0 --out $(CROSS_DIR)/$*" > $(CROSS_DIR)/$*.command; \
+	status=0; signoff sim $(CROSS_CONFIG) $$bench $$args -j 1 --samples 0 --out $(CROSS_DIR)/$* \
 	  > $(CROSS_DIR)/$*.log 2>&1 || status=$$?; \
 	echo $$status > $@
 
@@ -80,8 +81,8 @@ $(CROSS_DIR)/summary.md: $(CROSS_RUNS)
 	    run=$(CROSS_DIR)/$$bench.$$crossing; table=$$run/spec/table.md; \
 	    rows=$$(tail -n +3 $$table 2>/dev/null); \
 	    if [ -z "$$rows" ]; then \
-	      echo "| $$bench | $$crossing | $$(cat $$run/rc) | no judged row | | | | | | | FAIL: see $$run.log |"; \
-	    else echo "$$rows" | sed "s/^|/| $$bench | $$crossing | $$(cat $$run/rc) |/"; fi; \
+	      echo "| $$bench | $$crossing | $$(cat $$run.rc) | no judged row | | | | | | | FAIL: see $$run.log |"; \
+	    else echo "$$rows" | sed "s/^|/| $$bench | $$crossing | $$(cat $$run.rc) |/"; fi; \
 	  done; done; } > $@
 	cat $@
 
