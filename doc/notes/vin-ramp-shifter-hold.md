@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The vin_alone bench holds vcore at 0 V through 1 Ohm, ties en to vcore, loads vout with 2.4 kOhm and ramps vin from 0 V to the corner's input. With a 100 ns ramp the output rises to 0.169 V at tt, 0.149 V at ss_cold and 0.146 V at ss_hot, against 0.1 V. With a 1 us ramp it reaches 0.083 V at tt, 0.081 V at ff_cold, 0.065 V at ss_cold and 0.083 V at ss_hot. The former deck, which started from an operating point with vin already up, read 1.7 uV (schematic, signoff sim of vin_alone at each corner).
+The vin_alone bench holds vcore at 0 V through 1 Ohm, ties en to vcore, loads vout with 2.4 kOhm and ramps vin from 0 V to the corner's input. With a 100 ns ramp the output rises to 0.169 V at tt, 0.170 V at ff_cold, 0.149 V at ss_cold and 0.146 V at ss_hot, against 0.1 V. With a 1 us ramp it reaches 0.083 V at tt, 0.081 V at ff_cold, 0.065 V at ss_cold and 0.083 V at ss_hot, and with a 10 us ramp 1.6 uV at tt. The former deck, which started from an operating point with vin already up, read 1.7 uV (schematic, signoff sim of vin_alone at each corner).
 
 ## Cause
 
@@ -20,4 +20,4 @@ Not made here, since the level shifter belongs to the cells. The hold node must 
 
 ## Planted fault
 
-An operating-point start cannot catch a shifter without its hold device. With xmr removed, the deck with vin up from the start read 0.36 uV at tt, because the operating point puts every latch in the off state. With the 100 ns ramp the faulted and the intact design both read 0.169 V. The vin_alone row therefore uses the 1 us ramp, where the intact design stays under 0.1 V and the faulted one reads 0.162 V at tt.
+An operating-point start cannot catch a shifter without its hold device. With xmr removed, the deck with vin up from the start read 0.36 uV at tt, because the operating point puts every latch in the off state. With the 100 ns ramp the faulted and the intact design both read 0.169 V. The vin_alone row therefore uses the 1 us ramp, where the intact design stays under 0.1 V and the faulted one reads 0.162 V at tt, 0.183 V at ff_cold, 0.143 V at ss_cold and 0.140 V at ss_hot (patch applied to a copy of the project, signoff sim of vin_alone at each corner).
