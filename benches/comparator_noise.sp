@@ -36,12 +36,28 @@ Vr2 rtest2 0 dc 0.1
 Rplain rtest2 rnode2 120k
 Rl2 rnode2 0 1e8 noisy=0
 
+* INTEGRATION CHECK
+* a plain 100 kOhm and 1 pF, whose noise integrated by the same sum must come to kT/C
+Vk kin 0 dc 0 ac 1
+Rk kin knode 100k
+Ck knode 0 1p
+
+* DECISION STAGE STATE
+* With fb at vref the operating point can settle on the decision stage's metastable balance,
+* whose negative resistance then loads pa and pb. The nodeset starts it in the skip state.
+.nodeset v(xdut.la)={vcore} v(xdut.lb)=0.3
+
 * KLU returns wrong noise in ngspice, so the sparse solver is used here.
 .options sparse
 
 .control
 * OPERATING POINT AND PREAMPLIFIER GAIN
 op
+let split = abs(v(xdut.la) - v(xdut.lb))
+if split < 0.2
+  echo "comparator_noise: decision stage not held, la and lb within 0.2 V"
+  quit
+end
 let r_ppd = 1e8*(0.1/v(rnode1) - 1)
 let r_plain = 1e8*(0.1/v(rnode2) - 1)
 set r_ppd = "$&r_ppd"
@@ -73,17 +89,37 @@ let r_ppd_k = $r_ppd/1e3
 echo "rppd_kohm = $&r_ppd_k"
 echo "rppd_noise_ratio = $&ratio"
 
+* KT/C CHECK
+* The RC node noise, summed by the same trapezoid rule as the figure below, must equal its
+* white density times pi/2 times the corner frequency, which is kT/C.
+let ktc_ratio = -1
+noise v(knode) vk dec 20 1k 10g
+setplot previous
+let kn2 = onoise_spectrum * onoise_spectrum
+let kband = 0
+let k = 1
+while k < length(frequency)
+  let kband = kband + 0.5*(kn2[k] + kn2[k - 1])*(frequency[k] - frequency[k - 1])
+  let k = k + 1
+end
+let ktc = kn2[0]*pi/2/(2*pi*100k*1p)
+let ktc_ratio = sqrt(kband/ktc)
+echo "ktc_noise_ratio = $&ktc_ratio"
+if (ktc_ratio < 0.98) | (ktc_ratio > 1.02)
+  echo "comparator_noise: the noise sum misses kT/C of the check network"
+  quit
+end
+
 * NOISE AT THE PREAMPLIFIER OUTPUT
 noise v(xdut.pa, xdut.pb) vdiv dec 20 1k 10g
 setplot previous
 let vn2 = onoise_spectrum * onoise_spectrum
-let df = vector(length(frequency))
+let parts = vector(length(frequency))
 let k = 1
 while k < length(frequency)
-  let df[k] = frequency[k] - frequency[k - 1]
+  let parts[k] = 0.5*(vn2[k] + vn2[k - 1])*(frequency[k] - frequency[k - 1])
   let k = k + 1
 end
-let parts = vn2 * df
 let parts_high = parts * (frequency ge 1e6)
 let band = 0
 let high = 0

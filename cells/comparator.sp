@@ -1,43 +1,43 @@
 .subckt comparator fb vref ibias pass bias_ok vcore vss
 
 * BIAS
-XMB ibias ibias vss vss sg13_lv_nmos w=5u l=1u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u  ; 1 uA a 1u/1u finger, the unit of the mirrors below
-XMR1 rt ibias vss vss sg13_lv_nmos w=4u l=1u ng=4 as=0.88p ad=0.76p ps=6.96u pd=5.52u  ; 4 uA, four fingers so the bleeds follow the preamplifier tail closely
-XMR2 rd vref rt vss sg13_lv_nmos w=5.2u l=1u ng=4 as=1.14p ad=0.99p ps=8.52u pd=7.16u  ; preamplifier density, so rd tracks the preamplifier branch
-XMR3 rd rd vcore vcore sg13_lv_pmos w=8u l=1u ng=8 as=1.74p ad=1.52p ps=12.8u pd=11.04u  ; 0.5 uA a finger, same finger as the bleeds
+XMB ibias ibias vss vss sg13_lv_nmos w=5u l=5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u  ; 1 uA a 1u/5u finger, the unit of the mirrors below; long, because the preamplifier gain rests on the XMT1 to XMR1 ratio
+XMR1 rt ibias vss vss sg13_lv_nmos w=7u l=5u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u  ; 7 uA, the bleed reference; its error sets the preamplifier gain
+XMR2 rd vref rt vss sg13_lv_nmos w=7.6u l=1u ng=4 as=2.014p ad=1.444p ps=13.52u pd=9.12u  ; near the preamplifier density, so rd tracks the preamplifier branch
+XMR3 rd rd vcore vcore sg13_lv_pmos w=3.5u l=2u ng=7 as=0.74p ad=0.74p ps=6.96u pd=6.96u  ; same device as each bleed
 
 * PREAMPLIFIER
-XMT1 tail1 ibias vss vss sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u  ; 12 uA
-XM1 pa fb tail1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; weak inversion; 8 um2 for about 2 mV offset sigma
-XM2 pb vref tail1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; matches XM1
-XMC1 pa rd vcore vcore sg13_lv_pmos w=10u l=1u ng=10 as=2.09p ad=1.9p ps=14.18u pd=13.8u  ; 5 uA bleed, so the diode carries 1 uA and the gain is about 6
-XMC2 pb rd vcore vcore sg13_lv_pmos w=10u l=1u ng=10 as=2.09p ad=1.9p ps=14.18u pd=13.8u  ; matches XMC1
-XM3 pa pa vcore vcore sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; weak inversion, gain set by a current ratio only
+XMT1 tail1 ibias vss vss sg13_lv_nmos w=15u l=5u ng=15 as=3p ad=3p ps=22u pd=22u  ; 15 uA
+XM1 pa fb tail1 vss sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; weak inversion; 6 um2 keeps fb under 40 fF, offset sigma about 2.3 mV
+XM2 pb vref tail1 vss sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; matches XM1
+XMC1 pa rd vcore vcore sg13_lv_pmos w=3.5u l=2u ng=7 as=0.74p ad=0.74p ps=6.96u pd=6.96u  ; 7 uA bleed, strong inversion so its noise and drain capacitance stay small
+XMC2 pb rd vcore vcore sg13_lv_pmos w=3.5u l=2u ng=7 as=0.74p ad=0.74p ps=6.96u pd=6.96u  ; matches XMC1
+XM3 pa pa vcore vcore sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; about 0.6 uA left by the bleed, so the gain is about 7; weak inversion, gain set by a current ratio
 XM4 pb pb vcore vcore sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; matches XM3
 
 * DECISION STAGE
-XMT2 tail2 ibias vss vss sg13_lv_nmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u  ; 10 uA
+XMT2 tail2 ibias vss vss sg13_lv_nmos w=14u l=5u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u  ; 14 uA
 XM7 la pa tail2 vss sg13_lv_nmos w=3u l=0.15u ng=2 as=0.51p ad=0.57p ps=3.68u pd=4.76u  ; two fingers for gm/I and offset, divided by the preamplifier gain
 XM8 lb pb tail2 vss sg13_lv_nmos w=3u l=0.15u ng=2 as=0.51p ad=0.57p ps=3.68u pd=4.76u  ; matches XM7
 XM9 la la vcore vcore sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u  ; diode load, short for a fast decision
 XM10 lb lb vcore vcore sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u  ; matches XM9
-XM11 la lb vcore vcore sg13_lv_pmos w=2.1u l=0.13u ng=7 as=0.42p ad=0.42p ps=5.4u pd=5.4u  ; 1.75 times the diode; the ratio sets the hysteresis, about 4 mV at fb
-XM12 lb la vcore vcore sg13_lv_pmos w=2.1u l=0.13u ng=7 as=0.42p ad=0.42p ps=5.4u pd=5.4u  ; matches XM11
+XM11 la lb vcore vcore sg13_lv_pmos w=2.36u l=0.13u ng=8 as=0.537p ad=0.448p ps=6.57u pd=5.4u  ; 1.97 times the diode; the ratio sets the hysteresis, about 4.0 mV at fb
+XM12 lb la vcore vcore sg13_lv_pmos w=2.36u l=0.13u ng=8 as=0.537p ad=0.448p ps=6.57u pd=5.4u  ; matches XM11
 XMF la bias_ok vcore vcore sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the skip state until bias_ok rises
 
 * OUTPUT BUFFER
-XMT3 tail3 bd vss vss sg13_lv_nmos w=0.3u l=1.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; tail from the mirror; wide enough to switch at ss_cold
-XM13 bd la tail3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; 0.6u keeps the load on the decision stage small
-XM14 bo lb tail3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; matches XM13
+XMT3 tail3 bd vss vss sg13_lv_nmos w=0.45u l=1.3u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; tail from the mirror; wide enough to switch at ss_cold
+XM13 bd la tail3 vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; 0.3 um has a lower threshold than 0.13 um, so the buffer keeps some current at ss_cold
+XM14 bo lb tail3 vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; matches XM13
 XM15 bd bd vcore vcore sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror diode, short for a small node
 XM16 bo bd vcore vcore sg13_lv_pmos w=1u l=0.2u ng=2 as=0.34p ad=0.19p ps=2.68u pd=1.38u  ; twice the diode, so bo rises on twice the tail current at ss_cold
 
 * OUTPUT INVERTER
-XM17 pass bo vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; drives the clock-gate input and 10 fF of wire
-XM18 pass bo vcore vcore sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; twice the nMOS for even edges
+XM17 pass bo vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; drives the clock-gate input and its wire
+XM18 pass bo vcore vcore sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; near twice the nMOS for even edges
 
 * BIAS MONITOR
-XMR5 ot ibias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 0.15 uA check current
+XMR5 ot ibias vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small check current, so bias_ok trips between 1.0 and 2.0 uA of ibias
 XMR6 od od ot vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; diode, so the check needs the headroom of the decision stage
 XMR7 od od vcore vcore sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; same finger as XMR4
 XMR4 sense od vcore vcore sg13_lv_pmos w=1.5u l=1u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u  ; three times the check current pulls sense up

@@ -14,4 +14,4 @@ We switched off the mismatch of every device but one group at a time (mm_ok=0 on
 The eight samples now give 2.6 to 5.5 mV (mean 3.9 mV, standard deviation about 1.0 mV), and the three signoff samples 3.3 to 5.5 mV at tt and 3.7 to 5.9 mV at ss_cold. The spread is still too wide for a good yield.
 
 ## What remains
-The relative spread falls with ln(b) and with the load's gm/I times its threshold mismatch. Loads with 0.25 um channels and b = 2 gave a 13% relative spread, but 6.7 mV of hysteresis and 3.5 ns in the latch at ss_cold. A larger b needs more preamplifier gain, and the bleed error grows with the gain, so the next step is a second gain stage or a preamplifier load whose gain does not rest on a bleed.
+The relative spread falls with ln(b) and with the load's gm/I times its threshold mismatch. Loads with 0.25 um channels and b = 2 gave a 13% relative spread, but 6.7 mV of hysteresis and 3.5 ns in the latch at ss_cold. The later changes are in comparator-hysteresis-corners.md.
