@@ -46,24 +46,4 @@ XMI1 senseb sense vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XMI2 senseb sense vcore vcore sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; twice the nMOS
 XMI3 bias_ok senseb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; drives the clock-gate input
 XMI4 bias_ok senseb vcore vcore sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; twice the nMOS
-
-
-* WIRE LOAD ESTIMATES
-* about 0.15 fF a um of Metal1 or Metal2 with its neighbours, until the core is extracted
-xibias_wire_est ibias vss cparasitic c=3f  ; bias gate line along five mirrors, 20 um
-xrt_wire_est rt vss cparasitic c=1f  ; 7 um
-xrd_wire_est rd vss cparasitic c=3f  ; bleed gate line, 20 um
-xtail1_wire_est tail1 vss cparasitic c=1f  ; 7 um
-xpa_wire_est pa vss cparasitic c=2f  ; preamplifier to decision stage, 13 um
-xpb_wire_est pb vss cparasitic c=2f  ; 13 um
-xtail2_wire_est tail2 vss cparasitic c=1f  ; 7 um
-xla_wire_est la vss cparasitic c=2f  ; latch and buffer input, 13 um
-xlb_wire_est lb vss cparasitic c=2f  ; 13 um
-xtail3_wire_est tail3 vss cparasitic c=1f  ; 7 um
-xbd_wire_est bd vss cparasitic c=1.5f  ; 10 um
-xbo_wire_est bo vss cparasitic c=1.5f  ; 10 um
-xot_wire_est ot vss cparasitic c=1f  ; 7 um
-xod_wire_est od vss cparasitic c=1f  ; 7 um
-xsense_wire_est sense vss cparasitic c=1.5f  ; 10 um
-xsenseb_wire_est senseb vss cparasitic c=1f  ; 7 um
 .ends comparator

@@ -16,6 +16,10 @@ xmx1 x in vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 xmx2 x inb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xmx1
 xmxp x vss vin vin sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; 0.3u/40u, about 1 uA
 xmr na x vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u clamps na against xmp1
+* A fast vin ramp drags x below ground through the starved pMOS's channel
+* charge (about 50 fF), and the latch then powers up asking for phase 1. The
+* MIM lifts x with vin, so na is clamped from the first volt of the ramp.
+xcx vin x cap_cmim w=8u l=8u  ; 100 fF, twice the channel charge of xmxp
 
 * OUTPUT BUFFERS
 * small inverters isolate the weak latch nodes from the driver inputs

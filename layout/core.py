@@ -516,33 +516,33 @@ clock_gate = block("clock_gate", [[
 # COMPARATOR
 # One line a schematic device: kind, w and l in um, fingers, drain, gate, source.
 COMPARATOR = {
-    "xmb": ("n", 5, 1, 5, "ibias", "ibias", "vss"),
-    "xmr1": ("n", 4, 1, 4, "rt", "ibias", "vss"),
-    "xmr2": ("n", 5.2, 1, 4, "rd", "vref", "rt"),
-    "xmr3": ("p", 8, 1, 8, "rd", "rd", "vcore"),
-    "xmt1": ("n", 12, 1, 12, "tail1", "ibias", "vss"),
-    "xm1": ("n", 8, 1, 2, "pa", "fb", "tail1"),
-    "xm2": ("n", 8, 1, 2, "pb", "vref", "tail1"),
-    "xmc1": ("p", 10, 1, 10, "pa", "rd", "vcore"),
-    "xmc2": ("p", 10, 1, 10, "pb", "rd", "vcore"),
+    "xmb": ("n", 5, 5, 5, "ibias", "ibias", "vss"),
+    "xmr1": ("n", 7, 5, 7, "rt", "ibias", "vss"),
+    "xmr2": ("n", 7.6, 1, 4, "rd", "vref", "rt"),
+    "xmr3": ("p", 3.5, 2, 7, "rd", "rd", "vcore"),
+    "xmt1": ("n", 15, 5, 15, "tail1", "ibias", "vss"),
+    "xm1": ("n", 6, 1, 2, "pa", "fb", "tail1"),
+    "xm2": ("n", 6, 1, 2, "pb", "vref", "tail1"),
+    "xmc1": ("p", 3.5, 2, 7, "pa", "rd", "vcore"),
+    "xmc2": ("p", 3.5, 2, 7, "pb", "rd", "vcore"),
     "xm3": ("p", 2, 0.5, 2, "pa", "pa", "vcore"),
     "xm4": ("p", 2, 0.5, 2, "pb", "pb", "vcore"),
-    "xmt2": ("n", 10, 1, 10, "tail2", "ibias", "vss"),
+    "xmt2": ("n", 14, 5, 14, "tail2", "ibias", "vss"),
     "xm7": ("n", 3, 0.15, 2, "la", "pa", "tail2"),
     "xm8": ("n", 3, 0.15, 2, "lb", "pb", "tail2"),
     "xm9": ("p", 1.2, 0.13, 4, "la", "la", "vcore"),
     "xm10": ("p", 1.2, 0.13, 4, "lb", "lb", "vcore"),
-    "xm11": ("p", 2.1, 0.13, 7, "la", "lb", "vcore"),
-    "xm12": ("p", 2.1, 0.13, 7, "lb", "la", "vcore"),
+    "xm11": ("p", 2.36, 0.13, 8, "la", "lb", "vcore"),
+    "xm12": ("p", 2.36, 0.13, 8, "lb", "la", "vcore"),
     "xmf": ("p", 0.5, 0.13, 1, "la", "bias_ok", "vcore"),
-    "xmt3": ("n", 0.3, 1.3, 1, "tail3", "bd", "vss"),
-    "xm13": ("n", 0.6, 0.13, 1, "bd", "la", "tail3"),
-    "xm14": ("n", 0.6, 0.13, 1, "bo", "lb", "tail3"),
+    "xmt3": ("n", 0.45, 1.3, 1, "tail3", "bd", "vss"),
+    "xm13": ("n", 0.6, 0.3, 1, "bd", "la", "tail3"),
+    "xm14": ("n", 0.6, 0.3, 1, "bo", "lb", "tail3"),
     "xm15": ("p", 0.5, 0.2, 1, "bd", "bd", "vcore"),
     "xm16": ("p", 1, 0.2, 2, "bo", "bd", "vcore"),
-    "xm17": ("n", 0.3, 0.13, 1, "pass", "bo", "vss"),
-    "xm18": ("p", 0.6, 0.13, 1, "pass", "bo", "vcore"),
-    "xmr5": ("n", 0.5, 4, 1, "ot", "ibias", "vss"),
+    "xm17": ("n", 0.45, 0.13, 1, "pass", "bo", "vss"),
+    "xm18": ("p", 0.8, 0.13, 1, "pass", "bo", "vcore"),
+    "xmr5": ("n", 0.5, 8, 1, "ot", "ibias", "vss"),
     "xmr6": ("n", 1, 1, 1, "od", "od", "ot"),
     "xmr7": ("p", 0.5, 1, 1, "od", "od", "vcore"),
     "xmr4": ("p", 1.5, 1, 3, "sense", "od", "vcore"),
@@ -562,7 +562,15 @@ def part(name, suffix="", share=1):
 
 
 def halves(name):
-    return part(name, "a", 2), part(name, "b", 2)
+    """Two parts of name's fingers; an odd count puts the extra finger in the first."""
+    kind, width, length, fingers, drain, gate, source = COMPARATOR[name]
+    if fingers % 2 == 0:
+        return part(name, "a", 2), part(name, "b", 2)
+    finger = width / fingers
+    first, second = fingers - fingers // 2, fingers // 2
+    body = "vss" if kind == "n" else "vcore"
+    return (Device(name + "a", kind, f"{finger * first:g}u", f"{length:g}u", first, drain, gate, source, body),
+            Device(name + "b", kind, f"{finger * second:g}u", f"{length:g}u", second, drain, gate, source, body))
 
 
 def dummy(name, order):
