@@ -581,43 +581,78 @@ def dummy(name, order):
     return Device(f"dummy_{name}_{order}", kind, f"{finger:g}u", f"{length:g}u", 1, rail, rail, rail, rail)
 
 
-# Four stages stacked from the preamplifier up to the bias monitor, so each
-# signal net runs between neighbours only. The input pair and the diode
-# loads are split into halves in ABBA order with dummies at the ends, and the
-# bleed loads are interdigitated ABAB about the diodes, so pa and pb run the
-# same length. The decision stage and the buffer sit above the input pair, in
-# mirrored pairs about one centre. Each differential pair's tracks are kept
-# apart by a DC net.
+def pieces(name, *counts):
+    """name's fingers as parallel devices of the given finger counts."""
+    kind, width, length, fingers, drain, gate, source = COMPARATOR[name]
+    assert sum(counts) == fingers, f"{name} has {fingers} fingers"
+    body = "vss" if kind == "n" else "vcore"
+    return [Device(f"{name}_{order}", kind, f"{width / fingers * count:g}u", f"{length:g}u", count,
+                   drain, gate, source, body) for order, count in enumerate(counts)]
+
+
+def cross_pair(name, narrow):
+    """name's fingers as two parallel parts, the second at narrow um a finger.
+    A cross pair finger of 0.295 um is off the 10 nm grid, where the PCell
+    leaves out the contacts, so the fingers are drawn at 0.30 and 0.29 um."""
+    kind, width, length, fingers, drain, gate, source = COMPARATOR[name]
+    half = fingers // 2
+    wide = round(width - narrow * half, 3)
+    return (Device(name + "a", kind, f"{wide:g}u", f"{length:g}u", fingers - half, drain, gate, source, "vcore"),
+            Device(name + "b", kind, f"{narrow * half:g}u", f"{length:g}u", half, drain, gate, source, "vcore"))
+
+
+# Six stages stacked, each mirrored over its neighbour. The signal path
+# takes the first two: the preamplifier, then the decision stage with the
+# buffer and inverter beside it, so la, lb, bd and bo never leave one
+# channel. The input pair and the diode loads are split into halves in ABBA
+# order with dummies at the ends, and the bleed loads are interdigitated
+# ABAB about the diodes, so pa and pb run the same length. The cross pair
+# and the diode loads of the decision stage are mirrored about its centre.
+# The long bias mirrors are cut into parts of at most five 5 um fingers,
+# each between two substrate taps (LU.b), and fill the rows left over.
 xm1a, xm1b = halves("xm1")
 xm2a, xm2b = halves("xm2")
 xmc1a, xmc1b = halves("xmc1")
 xmc2a, xmc2b = halves("xmc2")
 xm3a, xm3b = halves("xm3")
 xm4a, xm4b = halves("xm4")
+xm11a, xm11b = cross_pair("xm11", 0.29)
+xm12a, xm12b = cross_pair("xm12", 0.29)
+xmt1 = pieces("xmt1", 5, 5, 5)
+xmt2 = pieces("xmt2", 4, 5, 5)
+xmr1 = pieces("xmr1", 4, 3)
 comparator = stack("comparator", [
     stage("comparator_preamplifier", [
-        [dummy("xm1", 1), xm1a, xm2a, xm2b, xm1b, dummy("xm1", 2), tap("ptap", "vss"),
+        [tap("ptap", "vss"), part("xmr2"), tap("ptap", "vss"), dummy("xm1", 1), xm1a, xm2a, xm2b, xm1b,
+         dummy("xm1", 2), tap("ptap", "vss"), xmt1[0], tap("ptap", "vss"),
          tap("ntap", "vcore"), xmc1a, xmc2a, dummy("xm3", 1), xm3a, xm4a, tap("ntap", "vcore"), xm4b, xm3b,
          dummy("xm3", 2), xmc1b, xmc2b, tap("ntap", "vcore")],
-        [tap("ptap", "vss"), part("xmt1"), part("xmr1"), part("xmr2"), part("xmb"), tap("ptap", "vss"),
-         part("xmr3"), tap("ntap", "vcore")],
-    ], ["vss", "-", "pa", "-", "pb", "-", "fb rt", "tail1", "vref", "ibias", "rd", "vcore"]),
+    ], ["vss", "tail1", "fb", "vref", "ibias", "rt", "rd", "-", "pa", "-", "pb", "-", "vcore"]),
     stage("comparator_decision", [
+        [tap("ptap", "vss"), xmt2[0], tap("ntap", "vcore"), part("xmr3")],
         [tap("ptap", "vss"), part("xm7"), part("xm8"), tap("ptap", "vss"),
-         tap("ntap", "vcore"), part("xmf"), part("xm9"), part("xm11"), part("xm12"), part("xm10"), tap("ntap", "vcore")],
-        [part("xmt2"), tap("ptap", "vss")],
-    ], ["pa", "-", "pb", "tail2", "ibias", "la", "-", "lb", "bias_ok"]),
-    stage("comparator_buffer", [
-        [tap("ptap", "vss"), part("xm13"), part("xmt3"), part("xm14"), part("xm17"), tap("ptap", "vss"),
-         tap("ntap", "vcore"), part("xm15"), part("xm16"), part("xm18"), tap("ntap", "vcore")],
-    ], ["la", "-", "lb", "tail3", "bd", "pass", "bo"]),
+         tap("ntap", "vcore"), part("xmf"), part("xm9"), xm11a, xm12b, xm11b, xm12a, part("xm10")],
+        [part("xm13"), part("xmt3"), part("xm14"), part("xm17"), tap("ptap", "vss"),
+         part("xm15"), part("xm16"), part("xm18"), tap("ntap", "vcore")],
+    ], ["tail2", "ibias", "pa", "tail3", "pb", "bd", "pass", "bo rd", "bias_ok", "la", "-", "lb"]),
     stage("comparator_monitor", [
         [tap("ptap", "vss"), part("xmi3"), part("xmi1"), part("xmr6"), part("xmr5"), part("xmw"),
-         tap("ptap", "vss"), part("xmi4"), part("xmi2"), tap("ntap", "vcore"), part("xmr7"), part("xmr4"),
-         tap("ntap", "vcore")],
-    ], ["ot", "ibias", "od", "vref", "sense", "senseb", "bias_ok"]),
+         tap("ptap", "vss"), tap("ntap", "vcore"), part("xmi4"), part("xmi2"), tap("ntap", "vcore"), part("xmr7"),
+         part("xmr4"), tap("ntap", "vcore")],
+        [xmt2[1], tap("ptap", "vss")],
+    ], ["tail2", "ot", "ibias", "od", "vref", "sense", "senseb", "bias_ok"]),
+    stage("comparator_bias_1", [
+        [tap("ptap", "vss"), xmt2[2], tap("ptap", "vss"), xmt1[1], tap("ptap", "vss")],
+        [tap("ntap", "vcore")],
+    ], ["tail2", "ibias", "tail1"]),
+    stage("comparator_bias_2", [
+        [tap("ptap", "vss"), xmt1[2], tap("ptap", "vss"), xmr1[0], tap("ptap", "vss"), tap("ntap", "vcore")],
+    ], ["tail1", "ibias", "rt"]),
+    stage("comparator_bias_3", [
+        [tap("ptap", "vss"), xmr1[1], tap("ptap", "vss"), part("xmb"), tap("ptap", "vss")],
+        [tap("ntap", "vcore")],
+    ], ["rt", "ibias"]),
 ], ["fb", "vref", "ibias", "pass", "bias_ok", "vcore", "vss"])
-
 
 # DIVIDER
 # Piece lengths follow the equations of cells/divider.sp.
