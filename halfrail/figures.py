@@ -291,6 +291,17 @@ def undershoot(table, step_time, level):
     return {"undershoot_mv": 1e3 * (before - float(after.min())), "vout_before_v": before}
 
 
+def check_start(table, vstart, tolerance=0.02):
+    """Fail when the run did not start from its initial condition on vout.
+
+    A failed operating point falls back to a transient one, which drops the
+    deck's .ic and starts the converter from an empty output.
+    """
+    first = float(waves.column(table, "v(vout)")[0])
+    if abs(first - vstart) > tolerance:
+        raise MeasureError(f"vout starts at {first:.4f} V, not at the {vstart:.4f} V of the deck's .ic")
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -307,11 +318,15 @@ def main(argv=None):
     parser.add_argument("--level", type=float, default=0.6, help="gck threshold, V")
     parser.add_argument("--load", type=float, default=0.0, help="load current, A")
     parser.add_argument("--enable", type=float, default=0.0, help="enable edge, s")
+    parser.add_argument("--vstart", type=float, default=None,
+                        help="vout that the deck's .ic sets, V; the first sample must hold it")
     args = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table)
     try:
         table = waves.read_table(path)
+        if args.vstart is not None:
+            check_start(table, args.vstart)
         if args.kind == "regulation":
             figures = regulation(table, args.start, args.stop, args.level)
             if args.load > 0:

@@ -79,8 +79,10 @@ def simulate(name, text, folder, table):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
                                 stderr=subprocess.STDOUT, check=False)
     output = (work / "run.log").read_text()
+    # the transient fallback of a failed operating point drops the deck's .ic
     bad = [line.strip()[-160:] for line in output.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+           if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "transient op started" in line.lower()]
     if result.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed ({bad[:2] or result.returncode}); see {work / 'run.log'}")
     return waves.read_table(work / table)

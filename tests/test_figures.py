@@ -216,3 +216,15 @@ def test_recovery_needs_time_after_resume():
     time = np.linspace(0, 2.2e-6, 2201)
     with pytest.raises(MeasureError):
         figures.recovery({"time": time, "v(vout)": np.full_like(time, 1.2)}, 2e-6)
+
+
+def test_check_start_holds_the_initial_condition():
+    table = droop_table()
+    figures.check_start(table, 1.18)
+    with pytest.raises(MeasureError):
+        figures.check_start(table, 1.19 + 0.03)
+    empty = {"time": table["time"], "v(vout)": np.zeros_like(table["time"])}
+    with pytest.raises(MeasureError):
+        figures.check_start(empty, 1.19)
+    with pytest.raises(MeasureError):
+        figures.check_start({"time": table["time"]}, 1.19)
