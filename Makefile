@@ -28,6 +28,7 @@ loop: setup
 # the core blocks: build/gds/<block>.gds and doc/layout_<block>.png
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cout_unit.py
 
 signoff: setup
 	signoff run $(CONFIG)
