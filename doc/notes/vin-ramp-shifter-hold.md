@@ -16,8 +16,8 @@ Once x rises, na is clamped and S1 turns off. The output then decays through the
 
 ## Fix
 
-Not made here, since the level shifter belongs to the cells. The hold node must follow vin during the ramp. Candidates are a capacitor from vin to x that outweighs the pMOS's channel charge, or a shorter pull-up. Each must be checked against the 1 uA that the leaker draws from vin while vcore is up. The row vin_alone_fast_ramp (100 ns) stays in signoff/pending until then.
+Each level shifter has a 100 fF MIM (8 x 8 um) from vin to x, twice the channel charge of the starved pMOS, so x rises with vin and na is clamped from the first volt of the ramp. While vcore is up, x is held low by the two 1 um nMOS and the MIM only couples vin ripple into a held node. With the MIM the 100 ns ramp reads 2.0 uV at tt and the 1 us ramp 3.2 uV (schematic, signoff sim of vin_alone at tt). The row vin_alone_fast_ramp stays as a row.
 
 ## Planted fault
 
-An operating-point start cannot catch a shifter without its hold device. With xmr removed, the deck with vin up from the start read 0.36 uV at tt, because the operating point puts every latch in the off state. With the 100 ns ramp the faulted and the intact design both read 0.169 V. The vin_alone row therefore uses the 1 us ramp, where the intact design stays under 0.1 V and the faulted one reads 0.162 V at tt, 0.183 V at ff_cold, 0.143 V at ss_cold and 0.140 V at ss_hot (patch applied to a copy of the project, signoff sim of vin_alone at each corner).
+An operating-point start cannot catch a shifter without its hold device. With xmr removed, the deck with vin up from the start read 0.36 uV at tt, because the operating point puts every latch in the off state. With the 100 ns ramp the faulted and the intact design both read 0.169 V. The vin_alone row therefore uses the 1 us ramp. Before the MIM was added the intact design read 0.083 V there and the faulted one 0.162 V at tt, 0.183 V at ff_cold, 0.143 V at ss_cold and 0.140 V at ss_hot. With the MIM the intact design reads 3.2 uV and the faulted one 0.120 V at tt (patch applied to a copy of the project, signoff sim of vin_alone at tt).
