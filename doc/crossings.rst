@@ -3,8 +3,7 @@ Crossings
 
 The four locked corners move process, supply and temperature together. The
 specification's ranges also allow their crossings, so each block's shortest
-bench was run once at each of the four crossings below. Every figure here is
-from the schematic.
+bench was run once at each of the four crossings below.
 
 .. list-table::
    :header-rows: 1
@@ -67,101 +66,99 @@ rows that signoff judged. For example::
    signoff sim build/crossings/crossings.toml stage --corner ff_cold --at temp=105 --at vdd=2.97 --at vcore=1.08 -j 1 --samples 0 --out build/crossings/stage.ff_hot_low
    signoff sim build/crossings/crossings.toml comparator --corner ss_passives_fast -j 1 --samples 0 --out build/crossings/comparator.ss_passives_fast
 
-The whole target took about 12 minutes on two cores.
+The whole target took about 30 minutes on two cores beside a CI run.
 
 Results
 -------
 
-================== ================ ========================= ============ ============= ============
-Bench              Crossing         Row                       Figure       Limit         Status
-================== ================ ========================= ============ ============= ============
-comparator         ss_cold_high     comparator_delay          2.811 ns     at most 5     met
-comparator         ss_cold_high     comparator_hysteresis_min 4.449 mV     at least 3    met
-comparator         ss_cold_high     comparator_hysteresis_max 4.449 mV     at most 6     met
-comparator         ff_hot_low       comparator_delay          3.100 ns     at most 5     met
-comparator         ff_hot_low       comparator_hysteresis_min 2.915 mV     at least 3    missed
-comparator         ff_hot_low       comparator_hysteresis_max 2.915 mV     at most 6     met
-comparator         ss_passives_fast comparator_delay          4.743 ns     at most 5     met
-comparator         ss_passives_fast comparator_hysteresis_min 4.253 mV     at least 3    met
-comparator         ss_passives_fast comparator_hysteresis_max 4.253 mV     at most 6     met
-comparator         ff_passives_slow comparator_delay          2.372 ns     at most 5     met
-comparator         ff_passives_slow comparator_hysteresis_min 4.117 mV     at least 3    met
-comparator         ff_passives_slow comparator_hysteresis_max 4.117 mV     at most 6     met
-phases             ss_cold_high     phase_dead_time           0.495 ns     at least 0.3  met
-phases             ff_hot_low       phase_dead_time           0.650 ns     at least 0.3  met
-phases             ss_passives_fast phase_dead_time           0.768 ns     at least 0.3  met
-phases             ff_passives_slow phase_dead_time           0.384 ns     at least 0.3  met
-divider            ss_cold_high     divider_step              (0.0082 mV)  at most 1     not judged
-divider            ss_cold_high     divider_flat              0.178 %      at most 1     met
-divider            ff_hot_low       divider_step              (0.0048 mV)  at most 1     not judged
-divider            ff_hot_low       divider_flat              0.258 %      at most 1     met
-divider            ss_passives_fast divider_step              0.068 mV     at most 1     met
-divider            ss_passives_fast divider_flat              0.211 %      at most 1     met
-divider            ff_passives_slow divider_step              0.319 mV     at most 1     met
-divider            ff_passives_slow divider_flat              0.203 %      at most 1     met
-gate_edges         ss_cold_high     gate_no_runt              none         at most 0.1   failed run
-gate_edges         ss_cold_high     gate_full_phase           none         at least 10.5 failed run
-gate_edges         ff_hot_low       gate_no_runt              none         at most 0.1   failed run
-gate_edges         ff_hot_low       gate_full_phase           none         at least 10.5 failed run
-gate_edges         ss_passives_fast gate_no_runt              0.00074 V    at most 0.1   met
-gate_edges         ss_passives_fast gate_full_phase           11.71 ns     at least 10.5 met
-gate_edges         ff_passives_slow gate_no_runt              0.00050 V    at most 0.1   met
-gate_edges         ff_passives_slow gate_full_phase           12.12 ns     at least 10.5 met
-comparator_startup ss_cold_high     comparator_startup        0.089 us     at most 1     met
-comparator_startup ff_hot_low       comparator_startup        0.091 us     at most 1     met
-comparator_startup ss_passives_fast comparator_startup        0.093 us     at most 1     met
-comparator_startup ff_passives_slow comparator_startup        0.089 us     at most 1     met
-stage              ss_cold_high     stage_rout                34.99 Ohm    at most 60    met
-stage              ss_cold_high     dead_time_min             0.557 ns     at least 0.3  met
-stage              ss_cold_high     dead_time_max             0.689 ns     at most 1.5   met
-stage              ss_cold_high     s4_before_s3              0.652 ns     at least 0    met
-stage              ss_cold_high     plate_min                 -0.163 V     at least -0.3 met
-stage              ff_hot_low       stage_rout                31.89 Ohm    at most 60    met
-stage              ff_hot_low       dead_time_min             0.817 ns     at least 0.3  met
-stage              ff_hot_low       dead_time_max             1.031 ns     at most 1.5   met
-stage              ff_hot_low       s4_before_s3              0.806 ns     at least 0    met
-stage              ff_hot_low       plate_min                 -0.121 V     at least -0.3 met
-stage              ss_passives_fast stage_rout                36.05 Ohm    at most 60    met
-stage              ss_passives_fast dead_time_min             0.873 ns     at least 0.3  met
-stage              ss_passives_fast dead_time_max             0.911 ns     at most 1.5   met
-stage              ss_passives_fast s4_before_s3              0.741 ns     at least 0    met
-stage              ss_passives_fast plate_min                 -0.156 V     at least -0.3 met
-stage              ff_passives_slow stage_rout                28.32 Ohm    at most 60    met
-stage              ff_passives_slow dead_time_min             0.395 ns     at least 0.3  met
-stage              ff_passives_slow dead_time_max             0.541 ns     at most 1.5   met
-stage              ff_passives_slow s4_before_s3              0.491 ns     at least 0    met
-stage              ff_passives_slow plate_min                 -0.134 V     at least -0.3 met
-vin_alone          ss_cold_high     vin_alone                 0.0846 V     at most 0.1   met
-vin_alone          ss_cold_high     vin_alone_fast_ramp       0.173 V      at most 0.1   missed
-vin_alone          ff_hot_low       vin_alone                 0.0777 V     at most 0.1   met
-vin_alone          ff_hot_low       vin_alone_fast_ramp       0.154 V      at most 0.1   missed
-vin_alone          ss_passives_fast vin_alone                 0.0646 V     at most 0.1   met
-vin_alone          ss_passives_fast vin_alone_fast_ramp       0.149 V      at most 0.1   missed
-vin_alone          ff_passives_slow vin_alone                 0.0813 V     at most 0.1   met
-vin_alone          ff_passives_slow vin_alone_fast_ramp       0.170 V      at most 0.1   missed
-================== ================ ========================= ============ ============= ============
+The run below is ``make crossings`` on the drawn core (comparator, divider,
+clock gate and non-overlap generator from their C-only extraction) with the
+power stage, drivers and shifters from the schematic, at the commit that the
+README's results name.
 
-Misses and failed runs
-----------------------
+================== ================ ========================= ========== ============= ======
+Bench              Crossing         Row                       Figure     Limit         Status
+================== ================ ========================= ========== ============= ======
+comparator         ss_cold_high     comparator_delay          4.189 ns   at most 5     met
+comparator         ss_cold_high     comparator_hysteresis_min 3.998 mV   at least 3    met
+comparator         ss_cold_high     comparator_hysteresis_max 3.998 mV   at most 6     met
+comparator         ff_hot_low       comparator_delay          5.5 ns     at most 5     missed
+comparator         ff_hot_low       comparator_hysteresis_min 4.461 mV   at least 3    met
+comparator         ff_hot_low       comparator_hysteresis_max 4.461 mV   at most 6     met
+comparator         ss_passives_fast comparator_delay          5.347 ns   at most 5     missed
+comparator         ss_passives_fast comparator_hysteresis_min 4.022 mV   at least 3    met
+comparator         ss_passives_fast comparator_hysteresis_max 4.022 mV   at most 6     met
+comparator         ff_passives_slow comparator_delay          3.784 ns   at most 5     met
+comparator         ff_passives_slow comparator_hysteresis_min 3.69 mV    at least 3    met
+comparator         ff_passives_slow comparator_hysteresis_max 3.69 mV    at most 6     met
+phases             ss_cold_high     phase_dead_time           0.5982 ns  at least 0.3  met
+phases             ff_hot_low       phase_dead_time           0.7098 ns  at least 0.3  met
+phases             ss_passives_fast phase_dead_time           0.9578 ns  at least 0.3  met
+phases             ff_passives_slow phase_dead_time           0.4307 ns  at least 0.3  met
+divider            ss_cold_high     divider_step              0.01036 mV at most 1     met
+divider            ss_cold_high     divider_flat              0.8822 %   at most 1     met
+divider            ff_hot_low       divider_step              0.00816 mV at most 1     met
+divider            ff_hot_low       divider_flat              0.4018 %   at most 1     met
+divider            ss_passives_fast divider_step              0.06831 mV at most 1     met
+divider            ss_passives_fast divider_flat              0.2184 %   at most 1     met
+divider            ff_passives_slow divider_step              0.2014 mV  at most 1     met
+divider            ff_passives_slow divider_flat              0.6418 %   at most 1     met
+gate_edges         ss_cold_high     gate_no_runt              0.0035 V   at most 0.1   met
+gate_edges         ss_cold_high     gate_full_phase           11.77 ns   at least 10.5 met
+gate_edges         ff_hot_low       gate_no_runt              0.003496 V at most 0.1   met
+gate_edges         ff_hot_low       gate_full_phase           11.96 ns   at least 10.5 met
+gate_edges         ss_passives_fast gate_no_runt              0.002387 V at most 0.1   met
+gate_edges         ss_passives_fast gate_full_phase           11.77 ns   at least 10.5 met
+gate_edges         ff_passives_slow gate_no_runt              0.004861 V at most 0.1   met
+gate_edges         ff_passives_slow gate_full_phase           12.18 ns   at least 10.5 met
+comparator_startup ss_cold_high     comparator_startup        0.08915 us at most 1     met
+comparator_startup ff_hot_low       comparator_startup        0.09016 us at most 1     met
+comparator_startup ss_passives_fast comparator_startup        0.09546 us at most 1     met
+comparator_startup ff_passives_slow comparator_startup        0.08906 us at most 1     met
+stage              ss_cold_high     stage_rout                34.82 ohm  at most 60    met
+stage              ss_cold_high     dead_time_min             0.6441 ns  at least 0.3  met
+stage              ss_cold_high     dead_time_max             0.6933 ns  at most 1.5   met
+stage              ss_cold_high     s4_before_s3              0.6863 ns  at least 0    met
+stage              ss_cold_high     plate_min                 -0.1635 V  at least -0.3 met
+stage              ff_hot_low       stage_rout                31.77 ohm  at most 60    met
+stage              ff_hot_low       dead_time_min             0.88 ns    at least 0.3  met
+stage              ff_hot_low       dead_time_max             1.034 ns   at most 1.5   met
+stage              ff_hot_low       s4_before_s3              0.8429 ns  at least 0    met
+stage              ff_hot_low       plate_min                 -0.122 V   at least -0.3 met
+stage              ss_passives_fast stage_rout                35.9 ohm   at most 60    met
+stage              ss_passives_fast dead_time_min             1.018 ns   at least 0.3  met
+stage              ss_passives_fast dead_time_max             1.067 ns   at most 1.5   met
+stage              ss_passives_fast s4_before_s3              0.7803 ns  at least 0    met
+stage              ss_passives_fast plate_min                 -0.1525 V  at least -0.3 met
+stage              ff_passives_slow stage_rout                28.12 ohm  at most 60    met
+stage              ff_passives_slow dead_time_min             0.4375 ns  at least 0.3  met
+stage              ff_passives_slow dead_time_max             0.5471 ns  at most 1.5   met
+stage              ff_passives_slow s4_before_s3              0.5196 ns  at least 0    met
+stage              ff_passives_slow plate_min                 -0.1355 V  at least -0.3 met
+vin_alone          ss_cold_high     vin_alone                 2.24e-06 V at most 0.1   met
+vin_alone          ss_cold_high     vin_alone_fast_ramp       2.63e-06 V at most 0.1   met
+vin_alone          ff_hot_low       vin_alone                 2.9e-06 V  at most 0.1   met
+vin_alone          ff_hot_low       vin_alone_fast_ramp       1.57e-06 V at most 0.1   met
+vin_alone          ss_passives_fast vin_alone                 2.21e-06 V at most 0.1   met
+vin_alone          ss_passives_fast vin_alone_fast_ramp       2.59e-06 V at most 0.1   met
+vin_alone          ff_passives_slow vin_alone                 1.55e-06 V at most 0.1   met
+vin_alone          ff_passives_slow vin_alone_fast_ramp       1.84e-06 V at most 0.1   met
+================== ================ ========================= ========== ============= ======
 
-Nothing here was mended, because every case lies in a cell or a bench of
-another part of the project. Each stays listed until it is.
+Misses
+------
 
-- The comparator's hysteresis is 2.915 mV at ff_hot_low, under its 3 mV floor.
-  The locked corners never combine fast devices with a hot, low rail, so no CI
-  row sees this case. Its cause was not looked into.
-- divider_step was not judged at ss_cold_high and ff_hot_low. The bench printed
-  0.0082 mV and 0.0048 mV, and signoff sets aside a figure that small against a
-  1 mV bar as one that seems to lack its unit's prefix. Both are well under the
-  bar, but neither counts until the divider bench lists the figure in
-  ``as_printed``.
-- gate_edges stopped with ngspice's "Timestep too small" at 14.9 ns
-  (ss_cold_high) and 15.0 ns (ff_hot_low), in the first run of its sweep, so
-  neither row has a figure. The deck runs ``.tran 250p 18n`` without a maximum
-  step. The run was not repeated.
-- vin_alone_fast_ramp misses at every crossing, as it does at the locked
-  corners (doc/notes/vin-ramp-shifter-hold.md).
+- The comparator delay misses 5 ns at ff_hot_low (5.50 ns) and
+  ss_passives_fast (5.35 ns), as it does at ss_hot and ss_cold on the drawn
+  block (doc/notes/layout-comparator-delay.md). The row comparator_delay stays
+  in signoff/pending for all of these.
 
-Narrow margins are phase_dead_time at 0.384 ns and the stage's dead_time_min at
-0.395 ns, both at ff_passives_slow against 0.3 ns, and the comparator delay at
-4.743 ns against 5 ns at ss_passives_fast.
+An earlier run on the schematic core, before the comparator was resized and
+the core drawn, found the hysteresis at 2.92 mV at ff_hot_low, vin_alone_fast_ramp
+missed at every crossing, and two gate_edges runs that stopped because that
+deck had no step ceiling. The resized comparator (4.46 mV there), the MIM on
+the shifters' hold node (doc/notes/vin-ramp-shifter-hold.md) and the 50 ps
+ceiling in gate_edges mend these, and the run above shows each of them met.
+
+Narrow margins are the non-overlap dead time (0.431 ns) and the stage's
+shortest dead time (0.438 ns) at ff_passives_slow against 0.3 ns.

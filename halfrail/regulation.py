@@ -22,14 +22,14 @@ EFFICIENCY_LOAD_A = 5e-3
 GCK_LEVEL = 0.5
 
 # SCHEDULE
-# Times in s. Each load is held for its settling time and then a window that
-# holds at least one whole pulse period at ff_cold, where the pulses are
-# largest (about 1.1 us apart at 0.5 mA). Start-up runs from the enable edge
-# until the hand-over to the sink.
+# Times in s. Each load is held for its settling time and then a window of
+# 2.5 pulse periods at ff_cold, where the pulses are largest (0.55 us apart at
+# 1 mA, 1.05 us at 0.5 mA), so that it always holds two pulse edges. Start-up
+# runs from the enable edge until the hand-over to the sink.
 ENABLE_S = 0.2e-6
 STARTUP_S = 2.5e-6
 SETTLE_S = 0.25e-6
-LOADS = ((5e-3, 0.5e-6), (2e-3, 0.6e-6), (1e-3, 1.0e-6), (0.5e-3, 1.5e-6))
+LOADS = ((5e-3, 0.5e-6), (2e-3, 0.7e-6), (1e-3, 1.4e-6), (0.5e-3, 2.7e-6))
 VIN_SETTLE_S = 0.4e-6
 EFFICIENCY_WINDOW_S = 0.5e-6
 # the deck's parameter for the end of each load, in the order of LOADS
