@@ -1,58 +1,88 @@
 CPU budgets
 ===========
 
-The plan gave each bench a CPU budget before anything was simulated. The
-figures below are from this repository's own runs on an 8-core machine, each
-ngspice run on one thread.
+Every whole-converter and stage deck runs with a 50 ps ceiling on the time
+step (doc/notes/loop-convergence.md), which costs about 1.5 to 3 times the CPU
+of an uncapped run. The figures below are wall times of single runs read from
+the run folders of the CI run on a clean clone (8 cores, about ten ngspice runs
+sharing them, each on one thread), so a run's CPU time is somewhat less.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Plan
-     - Measured
-     - Run
-   * - loop (3 us, 1 mA)
-     - 1 min
-     - 2 to 3 min a corner
-     - signoff sim, tt, and the timed signoff run
-   * - regulation (trim, check, four loads, efficiency, start-up)
-     - 8 min
-     - 25 to 35 min a corner or sample; the start-up run alone takes 10 min
-     - signoff run, all seven corner and sample runs
-   * - loadstep (3 us, reltol 1e-4)
-     - 1 min
-     - about 6 min
-     - CI run, four corners
-   * - vcore_ramp (two copies, 4 us) and vcore_ramp_slow (12.5 us), reltol 1e-4
-     - none
-     - 15 min and up to 30 min a corner
-     - CI run
-   * - noload (one refresh and an idle window, 3 us)
+     - Simulated
+     - Wall time a run
+     - Runs in CI
+   * - regulation, corner (trim read, then start-up, four loads and efficiency in one run)
+     - 2 us and 8 to 9 us
+     - 21 to 28 min
+     - 4
+   * - regulation, mismatch sample (trim read and the four loads only)
+     - 2 us and 5 us
+     - 14 min
+     - 3
+   * - vcore_ramp_slow (vcore ramped in 10 us)
+     - 10.5 us
+     - about 30 min
+     - 4
+   * - enable_gap (en low for 1 us under 5 mA)
+     - 3.2 us
+     - 11 to 13 min
+     - 4
+   * - loop (1 mA, code 8)
+     - 3 us
+     - 7 to 9 min
+     - 4
+   * - vcore_ramp (vcore ramped in 100 ns)
+     - 2.5 us
+     - 7 min
+     - 4
+   * - noload (one refresh and an idle window, 3.63 V)
+     - 3 us
+     - 6 min
+     - 1
+   * - loadstep (0.5 to 5 mA)
+     - 2 us
+     - 4 to 5 min
+     - 4
+   * - vin_alone (1 us ramp and 100 ns ramp)
+     - 2 us and 1 us
+     - 2.5 to 4.6 min
+     - 8
+   * - input_transient and input_short (ff_cold)
+     - 1.1 us and 0.6 us
+     - 4.7 and 3.0 min
+     - 2
+   * - stage (every cycle passed)
+     - 1.5 us
+     - 2.5 to 3 min
+     - 4
+   * - gate_edges, comparator, comparator_startup, phases, divider, units, comparator_noise
+     - short
+     - under 3 min each
+     - 4 each, comparator also 3 samples
+   * - fault shifter_hold_dropped (vin_alone again at every corner)
+     - 2 us and 1 us
      - 4 min
-     - about 2 min
-     - signoff run, tt at 3.63 V
-   * - stage (1.5 us, every cycle passed)
-     - 1 min
-     - about 1.5 min
-     - signoff sim, four corners
-   * - comparator_startup
-     - 10 s
-     - 3 s
-     - signoff sim, four corners
-   * - whole signoff run
-     - 30 min
-     - 33.5 min wall and 231 CPU minutes; 46 min in CI, where the load step and core-rail ramp decks run at reltol 1e-4
-     - signoff run signoff/halfrail.toml, then .ci/run on a clean clone
+     - 8
+   * - analog configurations of the drawn core (DRC, LVS, extraction, one to three rows)
+     - short
+     - 2 to 4 min each
+     - 4
 
-We corrected the plan in two places. A 5 us loop with the first divider took
-6 min 45 s, because ngspice spends most of each iteration on the static devices
-of the decode and the ladder (doc/notes/divider-simulation-cost.md); the lean
-divider brought it to under 3 min. The no-load current is read from one refresh
-and an idle window instead of two refreshes 90 us apart, which would have cost
-about 40 CPU minutes.
+The first CI run of this layout took 4155 s (69 minutes) against the 45 minutes
+aimed at, and its two 10 us core-rail ramps at tt and ss_cold hit signoff's
+30-minute time-out; that bench now has an hour. The long poles are the
+regulation corners and the 10 us ramp, each a single run of 20 to 30 minutes,
+so the wall time is about the sum of the regulation and ramp runs spread over
+8 cores. On a 2-core machine the same run would take about three to four
+hours, past the 120-minute limit.
 
-The regulation bench is the long pole: each corner or sample runs eight
-simulations in sequence, and about one in three of them is repeated once after a
-time-step failure. On a 2-core machine the whole run would take about two hours,
-so the start-up run and the repeats are the first places to cut.
+We cut the regulation bench from about 20 us of simulated time a corner (trim
+read, trim check, four separate load runs, efficiency and a 4 us start-up) to
+about 11 us: start-up, loads and efficiency share one run, the trim check run is
+gone, the mismatch samples run only the trim read and the loads that their rows
+read, and each load window is 2.5 pulse periods at ff_cold. The load step and
+the enable gap start their event after one pulse period and stop once their
+figure is read.

@@ -25,7 +25,7 @@ def loop(table_path, image_path):
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper right", fontsize=8, ncol=2)
-    top.set_title("halfrail loop, tt, 3.3 V, 1 mA, code 8 (schematic)", fontsize=9)
+    top.set_title("halfrail loop, tt, 3.3 V, 1 mA, code 8 (extracted core, schematic power stage)", fontsize=9)
     figure.tight_layout()
     figure.savefig(image_path, dpi=110)
 
