@@ -73,7 +73,8 @@ sharing them, each on one thread), so a run's CPU time is somewhat less.
 
 The first CI run of this layout took 4155 s (69 minutes) against the 45 minutes
 aimed at, and its two 10 us core-rail ramps at tt and ss_cold hit signoff's
-30-minute time-out; that bench now has an hour. The long poles are the
+30-minute time-out; that bench now has an hour. The second, with longer load
+windows, took 3804 s (63 minutes). The long poles are the
 regulation corners and the 10 us ramp, each a single run of 20 to 30 minutes,
 so the wall time is about the sum of the regulation and ramp runs spread over
 8 cores. On a 2-core machine the same run would take about three to four

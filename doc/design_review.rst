@@ -39,13 +39,13 @@ repository show today; figures and the runs that made them are in the README.
      - Start-up into 240 Ohm: the ripple is wider than the 48 mV band, so "inside the band from then on" has no answer on the raw waveform
      - high
      - Start-up time is taken on a 0.5 us running mean, the peak on the raw waveform
-     - fixed: settles in 0.77 to 1.14 us at every corner
+     - fixed: settles in 0.67 to 1.14 us at every corner
      - regulation bench (startup_time, startup_peak)
    * - R5
      - Phase change at ff_cold and tt: S1 and S4 overlap, and S3 leading S4 pulls the bottom plate to 2 Vout - Vin
      - medium
      - Drivers interlocked in the vin domain, S3 waits for S4 to conduct, order judged at the device thresholds at the switch gates
-     - fixed: dead time 0.40 to 1.33 ns with the extracted non-overlap and clock gate, S4 leads by at least 0.49 ns, every corner
+     - fixed: dead time 0.44 to 1.33 ns with the extracted non-overlap and clock gate, S4 leads by at least 0.49 ns, every corner
      - stage bench (dead_time_min, dead_time_max, s4_before_s3, plate_min)
    * - R6
      - en edges inside the high phase and a pass edge at the latch's closing edge give runt pulses
@@ -63,7 +63,7 @@ repository show today; figures and the runs that made them are in the README.
      - Start-up at ff_cold into an empty Cfly: vin at the cell dips 0.6 V and rings to 4.0 V
      - medium
      - At least 3 nF of input decoupling, soft start if the peaks call for it
-     - fixed: vin at the cell 3.74 V at most and 3.48 V at least, highest voltage across an hv device 3.84 V (start-up) and 3.80 V (shorted output), against 3.99 V
+     - fixed: vin at the cell 3.69 V at most, highest voltage across an hv device 3.83 V (start-up) and 3.80 V (shorted output), against 3.99 V
      - input_transient and input_short benches at ff_cold
    * - R9
      - 9 nF of Cout at real fill does not fit 1.6 mm2
@@ -124,7 +124,7 @@ logs. The status column is from the runs named in the README.
      - The 40 um start-up segment of S3 carried at most 3.7 mA into 0.90 V at ss_hot, so start-up into 240 Ohm stalled and en low under 5 mA trapped vout near 0.73 V
      - high
      - Start-up segment of 160 um and main segment of 200 um (360 um as before): 8.5 mA into 1.05 V at ss_hot, plate -0.14 V at ff_cold with vout at 0 V (doc/notes/startup-segment-stall.md)
-     - fixed: start-up 0.77 to 1.14 us at every corner, enable gap recovered at every corner
+     - fixed: start-up 0.67 to 1.14 us at every corner; after en low for 1 us at 5 mA, back in the band within 0.57 to 1.07 us
      - regulation bench start-up (startup_time, startup_peak, plate_min_startup) and enable_gap bench (enable_gap_recovery), every corner
    * - D4
      - A missing start-up time was printed on an 'error:' line, so signoff set aside every figure of that run
@@ -148,5 +148,5 @@ logs. The status column is from the runs named in the README.
      - CI took 46 minutes on 8 cores and the regulation bench 25 to 35 minutes a corner
      - medium
      - Start-up, four loads and efficiency in one run a corner; mismatch samples run only the trim and the loads; shorter load windows, enable gap and load step; the trim check run dropped
-     - open: CI took 69 min on 8 cores against 45 (doc/budgets.rst)
+     - open: CI took 63 min on 8 cores against 45 (doc/budgets.rst)
      - doc/budgets.rst from the CI log

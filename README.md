@@ -1,52 +1,67 @@
 # halfrail
 
-halfrail is a 2:1 series-parallel switched-capacitor step-down converter on IHP SG13G2. It makes the 1.20 V predriver rail of an optical-link transceiver from the board's 3.3 V (2.97 to 3.63 V) at up to 5 mA, with no inductor, over -40 to 105 C. A comparator with hysteresis watches half of the output against a 0.6 V reference and passes or drops cycles of a 40 MHz clock (pulse skipping). The output is set once in production by a static 4-bit trim code. Control runs on a 1.08 to 1.32 V core rail. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice.
+halfrail is a 2:1 series-parallel switched-capacitor step-down converter on IHP SG13G2. It makes the 1.20 V predriver rail of an optical-link transceiver from the board's 3.3 V (2.97 to 3.63 V) at up to 5 mA, with no inductor, over -40 to 105 C. A comparator with hysteresis watches half of the output against a 0.6 V reference and passes or drops cycles of a 40 MHz clock (pulse skipping). The output is set once in production by a static 4-bit trim code. Control runs on a 1.08 to 1.32 V core rail. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice, and the core (comparator, divider, clock gate, non-overlap generator) is drawn from the kit's PCells and simulated from its extraction.
 
 ```
  vin ──┬──────────────────────┬───────────────────────────────────────┐
        │                      │                                       │
   input decoupling   level_shifter x3 ──► gate_driver ──────────► power_stage ──┬──► vout
-   (3 nF hv decap)        ▲   (interlocked, vin domain)   S1, S2, S3 + S3s, S4, │
+   (3.3 nF hv decap)      ▲   (interlocked, vin domain)   S1, S2, S3 + S3s, S4, │
                           │                               Cfly 200 pF,          │
- clk ──► clock_gate ──► nonoverlap                        Cout 9 nF MIM on MOS  │
+ clk ──► clock_gate ──► nonoverlap                        Cout 9.8 nF MIM on MOS│
  en  ──►    ▲    ▲        (p1, p2)                                              │
             │    └── bias_ok ◄── ibias                                          │
           pass          ok ◄── vout_detect ◄── fbh ◄──┐                         │
             └── comparator ◄── fb ◄── divider (rppd, trim[3:0]) ◄───────────────┘
                     ▲
-                  vref
+                  vref          drawn core: comparator, divider, clock_gate, nonoverlap
 ```
 
-The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.64 pF in 625 um2, 3400 units), which gives the 45:1 ratio of Cout to Cfly that keeps the charge per pulse small at 3.63 V. The drivers are interlocked at the switch gates, so S4 conducts before either S3 segment and opposite switches never overlap. S3 is split: only a start-up segment (one ninth) runs until vout passes about 1.05 V, because before that the flying capacitor holds most of vin and its phase-2 current, returning through S4, would pull the bottom plate below ground.
+The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.65 pF in 625 um2 at tt, 3700 units), which gives the 45:1 ratio of Cout to Cfly that keeps the charge per pulse small at 3.63 V and still holds 9.2 nF where the MIM is at its low corner. The drivers are interlocked at the switch gates, so S4 conducts before either S3 segment and opposite switches never overlap. S3 is split into a 200 um main segment and a 160 um start-up segment. Below about 1.05 V at vout only the start-up segment runs, because the flying capacitor then holds most of vin and the whole of S3 against S4 would pull the bottom plate to -0.30 V. The start-up segment alone carries 8.5 mA into 1.05 V at ss_hot, so no load up to 5 mA and no enable event can hold the output under the threshold.
 
 ## Results
 
-| Row | Limit | Result, worst corner (schematic) | Status |
+Every figure below is from the CI run of commit 2b4f8c5 on a clean clone (`signoff run` on every configuration, 8 cores, 63 minutes, verdict SIGNOFF OPEN), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads.
+
+| Row | Limit | Result, worst first | Status |
 |---|---|---|---|
-| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1777 V (ss_hot, 5 mA) to 1.2078 V (tt, 0.5 mA); ss figures not judged, ff_cold not finished | open |
-| Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1859 to 1.2079 V (samples 1 and 3); sample 2 not finished | open |
-| Ripple, 0.5 to 5 mA | at most 100 mV | 60.4 mV (tt), 54.4 mV (ss_hot); ff_cold read 83 mV before its run stopped | open |
-| Efficiency, 3.3 V, 5 mA | at least 55% | 60.0% (ss_hot), 63.4% at tt; ff_cold not finished | open |
-| No-load current, 3.63 V, tt | at most 80 uA | 38.3 uA | met |
-| Undershoot, 0.5 to 5 mA step | at most 100 mV | 60.6 mV (ff_cold), 52.8 mV at tt | met |
-| Start-up into 5 mA | within 5 us, at most 1.30 V | 1.13 us and 1.220 V at tt; stalls at 0.90 V (ss_hot) and 1.03 V (ss_cold) | open |
+| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1951 V (ss_cold, 5 mA) to 1.2113 V (ff_cold, 0.5 mA) | met |
+| Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1899 V (sample 1, 5 mA) to 1.2074 V | met |
+| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | 53.4 mV (tt, 5 mA), 51.5 mV (ff_cold) | met, goal missed |
+| Efficiency, 3.3 V, 5 mA | at least 55 % (goal 65 % at tt) | 56.8 % (ss_hot), 61.2 % at tt | met, goal missed |
+| No-load current, 3.63 V, tt | at most 80 uA | 60.3 uA | met |
+| Undershoot, 0.5 to 5 mA step | at most 100 mV | 37.5 mV (ff_cold) | met |
+| Start-up into 240 Ohm | within 5 us, at most 1.30 V | 1.14 us (ss_hot), peak 1.248 V (ff_cold) | met |
 | Stage output resistance, ss_hot | at most 60 Ohm | 41.2 Ohm | met |
-| Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.222 V (tt), 1.211 V (ss_cold); ss_hot and ff_cold not finished | met at tt, open |
-| Comparator start-up | at most 1 us | 0.093 us (ss_cold) | met |
+| Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.2109 (ss_hot) to 1.2208 V (ff_cold) | met |
+| Comparator start-up | at most 1 us | 0.09 us | met |
 | Model agreement, trim population | 10 mV, 24 mV | model and population not built | open |
-| Dead time at the switch gates (own) | 0.3 to 1.5 ns | 0.40 (ff_cold) to 1.26 ns (ss_hot) | met |
-| Bottom plate, every cycle passed (own) | at least -0.3 V | -0.156 V (ss_cold) | met |
-| Bottom plate at start-up (own) | at least -0.3 V | -0.159 V (ss_cold); ss figures not judged, ff_cold not finished | open |
-| Comparator delay, 5 mV (own) | at most 5 ns | 4.74 ns (ss_cold) | met |
-| Comparator hysteresis at fb (own) | 3 to 6 mV | 3.95 to 4.25 mV | met |
-| No runt on gck, pass and en swept (own) | at most 0.1 V | 0.8 mV | met |
-| vcore ramp in 100 ns, en tied to vcore (own) | at most 1.30 V | 1.276 V (ff_cold); tt does not finish | open |
-| vcore ramp in 10 us (own) | at most 1.30 V | 1.282 V (ff_cold) | met |
-| vin alone, vcore at 0 V (own) | at most 0.1 V | 1.7 uV; tt does not finish | open |
+| Comparator delay, 5 mV beyond the trip (own) | at most 5 ns | 6.24 ns (ss_hot), 5.33 ns (ss_cold), 4.70 ns at tt, extracted | open |
+| Comparator delay, three samples (own) | at most 5 ns | 4.73 to 4.83 ns, extracted | met |
+| Comparator hysteresis at fb (own, also three samples) | 3 to 6 mV | 3.69 (ff_cold) to 4.57 mV (ss_hot), samples 3.88 to 4.33 mV, extracted | met |
+| Comparator noise at fb, estimate from .noise (own) | at most 0.3 mV rms | 0.282 mV (ss_hot), extracted | met |
+| Output capacitance, unit deck (own) | at least 9.0 nF | 9.16 nF (ss_hot) | met |
+| Capacitance on vout from the droop in the loop (own) | at least 9.2 nF | 9.36 nF (ss_hot) | met |
+| Input decoupling, unit deck (own) | at least 3.0 nF | 3.21 nF (ss_hot) | met |
+| Recovery after en low for 1 us at 5 mA (own) | at most 5 us | 1.07 us (ss_hot), vout dips to 0.63 V | met |
+| Dead time at the switch gates (own) | 0.3 to 1.5 ns | 0.44 (ff_cold) to 1.33 ns (ss_hot) | met |
+| Bottom plate, every cycle passed and at start-up (own) | at least -0.3 V | -0.159 V (ss_cold, start-up) | met |
+| vcore ramped in 100 ns and in 10 us, en tied to vcore (own) | at most 1.30 V | 1.247 V (ff_cold, 100 ns), 1.246 V (ff_cold and tt, 10 us) | met |
+| vin alone, ramped in 1 us and in 100 ns, vcore at 0 V (own) | at most 0.1 V | 3 uV | met |
+| Input transient at ff_cold, start-up and shorted output (own) | at most 3.99 V | 3.69 V at the cell, 3.83 V across an hv device | met |
 
-"Not finished" means that ngspice stopped that run on its time step or operating point (doc/notes/loop-convergence.md). "Not judged" means that the regulation bench reported the stalled start-up as an error, so signoff set aside the other figures of that run, which are read here from its log (doc/notes/startup-segment-stall.md). Every open row is listed in signoff/pending with its reason.
+Every open row is listed in signoff/pending with its reason. The drawn comparator is the first attempt on its layout: its extracted wire (about 14.5 fF on the preamplifier outputs and 9.4 fF on the decision nodes) slows the decision stage at the slow corners (doc/notes/layout-comparator-delay.md). doc/crossings.rst has the crossings of the specification's ranges, where the same delay also misses with ff devices hot on the low rails.
 
-Every figure above is from the schematic (no layout is drawn yet), with estimated wire loads, junction areas and the flying capacitor's bottom-plate capacitance. The figures come from .ci/run on a clean clone (commit 4636f33, 46 minutes on 8 cores), which ran `signoff run signoff/halfrail.toml` at the four locked corners and, for the mismatch rows, at tt with seeds 1 to 3. Its verdict was SIGNOFF OPEN.
+### Drawn core
+
+| Block | Area | Checks |
+|---|---|---|
+| divider | 16443 um2 | DRC clean, LVS match, divider_step and divider_flat met on extraction, layout fault caught |
+| comparator | 4778 um2 | DRC clean, LVS match, hysteresis and start-up met on extraction, delay open |
+| clock_gate | 988 um2 | DRC clean, LVS match, no runt and full phase met on extraction |
+| nonoverlap | 786 um2 | DRC clean, LVS match, dead time met on extraction |
+
+![comparator layout](doc/layout_comparator.png)
 
 ## Set-up and use
 
@@ -57,7 +72,7 @@ make loop     # the whole converter at typical, 3.3 V, 1 mA, code 8; plots doc/l
 make test     # the tests of the project's own measurement and trim scripts
 ```
 
-Both create a Python environment in build/venv (numpy, matplotlib, pytest) on first use. `make signoff` runs every bench at every corner, as CI does (.ci/run).
+Both create a Python environment in build/venv (numpy, matplotlib, pytest) on first use. `make layout` draws the core into build/gds (KLayout with the kit's PCells), which every configuration that simulates the drawn core needs. `make signoff` runs every bench at every corner, and .ci/run runs the tests, the layout and `signoff run` on every configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst).
 
 ![vout and the decision at typical](doc/loop_tt.png)
 
@@ -88,4 +103,5 @@ The project needs `signoff`, which judges every row of the specification on the 
 | halfrail/ | measurements over whole pulse periods, the production trim, the regulation bench, plots |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | tests of the Python code |
-| doc/ | design review, budgets, notes on design failures |
+| layout/ | core.py draws the comparator, divider, clock gate and non-overlap generator from the kit's PCells; cout_unit.py draws one output capacitor unit |
+| doc/ | design review, budgets, crossings, layout plots, notes on design failures |
