@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/halfrail.toml
 LOOP_RUN := build/signoff/halfrail.sim.loop/spec/loop/tt
 
-.PHONY: setup test loop signoff crossings layout clean
+.PHONY: setup test loop signoff crossings layout datasheet clean
 
 $(VENV)/.done: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -32,6 +32,10 @@ layout:
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# tables and curves of doc/datasheet.rst from the last signoff run
+datasheet: setup
+	$(PYTHON) -m halfrail.datasheet build/signoff/halfrail doc
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's

@@ -55,15 +55,23 @@ def read_measurement(path, name="vout_v"):
     return found
 
 
-def pick_code(vout_v, offset_v=OFFSET_V):
-    """code = clamp(round(8 - (error - offset) / step)) for a reading taken at code 8."""
+def pick_code_checked(vout_v, offset_v=OFFSET_V):
+    """The code for a reading taken at code 8, and whether the range clipped it.
+
+    code = clamp(round(8 - (error - offset) / step))
+    """
     if not math.isfinite(vout_v) or not 0.5 < vout_v < 2.0:
         raise TrimError(f"reading {vout_v!r} V is not an output of this converter")
     error = vout_v - TARGET_V
     # half steps round up, so the pick does not depend on the parity of the code
     steps = round((error - offset_v) / STEP_V, 9)
     code = math.floor(CENTRE_CODE - steps + 0.5)
-    return max(CODES[0], min(CODES[-1], code))
+    clipped = max(CODES[0], min(CODES[-1], code))
+    return clipped, clipped != code
+
+
+def pick_code(vout_v, offset_v=OFFSET_V):
+    return pick_code_checked(vout_v, offset_v)[0]
 
 
 def main(argv=None):
@@ -72,10 +80,12 @@ def main(argv=None):
     parser.add_argument("--offset", type=float, default=OFFSET_V, help="V")
     args = parser.parse_args(argv)
     try:
-        code = pick_code(read_measurement(args.measurement), args.offset)
+        code, saturated = pick_code_checked(read_measurement(args.measurement), args.offset)
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if saturated:
+        print(f"note: the reading asks for a code beyond 0 to 15; {code} is the nearest")
     print(f"trim_code = {code}")
     return 0
 

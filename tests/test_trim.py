@@ -64,3 +64,14 @@ def test_main_prints_code_and_fails_on_missing(tmp_path, capsys):
     assert trim.main([str(path)]) == 0
     assert capsys.readouterr().out.strip() == "trim_code = 6"
     assert trim.main([str(tmp_path / "none.txt")]) == 1
+
+
+@pytest.mark.parametrize("vout, code, clipped", [
+    (1.203, 8, False),
+    (1.203 + 0.0475, 0, False),
+    (1.203 + 0.060, 0, True),
+    (1.203 - 0.0425, 15, False),
+    (1.203 - 0.060, 15, True),
+])
+def test_pick_code_says_when_the_range_clips(vout, code, clipped):
+    assert trim.pick_code_checked(vout) == (code, clipped)

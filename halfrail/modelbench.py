@@ -1,0 +1,137 @@
+"""Model bench: the loop model fitted from block runs at the corner, against one transistor loop.
+
+Run by signoff once for each corner. The blocks are simulated here through
+the signoff header and netlist, so the fit and the loop share one corner.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from halfrail import figures, fit, svmodel, trim
+from halfrail.decks import BenchError, deck, model_lines, simulate
+from halfrail.waves import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+GCK_LEVEL = 0.5
+VREF = 0.6
+
+# COMPARISON POINT
+# as the loop bench: 1 mA, code 8, started parked just under the set point
+LOOP_LOAD_A = 1e-3
+LOOP_STOP_S = 2.0e-6
+LOOP_WINDOW = (0.4e-6, LOOP_STOP_S)
+VSTART = 1.19
+
+# LOAD SWEEP
+# efficiency, mean and ripple against load at 3.3 V, for the datasheet
+SWEEP_VIN = 3.3
+SWEEP_LOADS = (0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3)
+SETTLE_S = 1.0e-6
+LEAST_WINDOW_S = 1.0e-6
+WINDOW_PULSES = 6
+
+
+def corner_conditions(environment):
+    return {"temp": float(environment["SIGNOFF_TEMP"]), "vdd": float(environment["SIGNOFF_VDD"]),
+            "vcore": float(environment["SIGNOFF_VCORE"])}
+
+
+# block figures that the model takes as they are fitted
+FITTED = ("cfly", "cout", "rout", "qvin", "qvcore", "iqvin", "iqvcore", "offset", "hysteresis", "delay", "rdiv")
+
+
+def model_inputs(fitted, vin, vcore, code):
+    """Model parameters at one input and code from the fitted block figures."""
+    params = {name: fitted[name] for name in FITTED}
+    params.update({"vin": vin, "vcore": vcore, "vref": VREF, "ratio": fitted["ratios"][code]})
+    return params
+
+
+def steady_window(params, load):
+    """Settling time and a window that holds several pulse periods at this load."""
+    # one pulse from the parked state moves about Cfly (vin - 2 vout) into the output
+    charge = params["cfly"] * max(params["vin"] - 2 * trim.TARGET_V, 0.2)
+    window = max(LEAST_WINDOW_S, WINDOW_PULSES * charge / load)
+    return SETTLE_S, SETTLE_S + window
+
+
+def model_point(folder, params, load, name, start=None, stop=None, vstart=trim.TARGET_V - 0.01):
+    """Mean, ripple and efficiency of the model held at one load."""
+    if start is None:
+        start, stop = steady_window(params, load)
+    run = dict(params, vstart=vstart, ten=1e-9, tstop=stop)
+    table = svmodel.simulate(folder, run, [(0.0, load)], name)
+    result = figures.regulation(table, start, stop, GCK_LEVEL)
+    result.update(figures.efficiency(table, start, stop, GCK_LEVEL, load))
+    return result
+
+
+def transistor_loop(environment, folder, corner):
+    models = model_lines(environment["SIGNOFF_HEADER"])
+    text = deck(ROOT / "benches" / "loop.sp", models, environment["SIGNOFF_NETLIST"], corner,
+                {"iload": LOOP_LOAD_A, "tstop": LOOP_STOP_S, "code": trim.CENTRE_CODE, "vstart": VSTART})
+    table = simulate("loop", text, folder, "loop.txt")
+    figures.check_start(table, VSTART)
+    return figures.regulation(table, *LOOP_WINDOW, GCK_LEVEL)
+
+
+def label(load):
+    return f"{load * 1e3:g}ma".replace(".", "p")
+
+
+def run(environment, folder):
+    corner = corner_conditions(environment)
+    fitted = fit.block_parameters(environment, folder, code=trim.CENTRE_CODE)
+    svmodel.compile_model(folder)
+    out = {
+        "rout_ohm": fitted["rout"],
+        "cfly_pf": 1e12 * fitted["cfly"],
+        "cout_nf": 1e9 * fitted["cout"],
+        "qvin_pc": 1e12 * fitted["qvin"],
+        "qvcore_pc": 1e12 * fitted["qvcore"],
+        "iqvin_ua": 1e6 * fitted["iqvin"],
+        "iqvcore_ua": 1e6 * fitted["iqvcore"],
+        "offset_mv": 1e3 * fitted["offset"],
+        "hysteresis_mv": 1e3 * fitted["hysteresis"],
+        "delay_ns": 1e9 * fitted["delay"],
+        "ratio": fitted["ratios"][trim.CENTRE_CODE],
+    }
+
+    # AGREEMENT
+    loop = transistor_loop(environment, folder, corner)
+    params = model_inputs(fitted, corner["vdd"], corner["vcore"], trim.CENTRE_CODE)
+    model = model_point(folder, params, LOOP_LOAD_A, "agreement", *LOOP_WINDOW, vstart=VSTART)
+    out["loop_vout_v"] = loop["vout_v"]
+    out["loop_ripple_mv"] = loop["ripple_mv"]
+    out["model_vout_v"] = model["vout_v"]
+    out["model_ripple_mv"] = model["ripple_mv"]
+    out["vout_error_mv"] = 1e3 * abs(model["vout_v"] - loop["vout_v"])
+
+    # LOAD SWEEP
+    params = model_inputs(fitted, SWEEP_VIN, corner["vcore"], trim.CENTRE_CODE)
+    for load in SWEEP_LOADS:
+        point = model_point(folder, params, load, f"sweep_{label(load)}")
+        out[f"efficiency_{label(load)}_pct"] = point["efficiency_pct"]
+        out[f"vout_{label(load)}_v"] = point["vout_v"]
+        out[f"ripple_{label(load)}_mv"] = point["ripple_mv"]
+    return out
+
+
+def main():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCORE"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        print(f"error: not run by signoff, missing {', '.join(missing)}", file=sys.stderr)
+        return 2
+    try:
+        result = run(os.environ, os.environ["SIGNOFF_DIR"])
+    except (BenchError, MeasureError, svmodel.ModelError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figures.print_figures(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
