@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/halfrail.toml
 LOOP_RUN := build/signoff/halfrail.sim.loop/spec/loop/tt
 
-.PHONY: setup test loop signoff crossings layout clean
+.PHONY: setup test loop signoff crossings layout model-test clean
 
 $(VENV)/.done: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -24,6 +24,15 @@ test: setup
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m halfrail.plot loop $(LOOP_RUN)/loop.txt doc/loop_tt.png
+
+# the real-number model of the skip loop and its self-checking testbench
+MODEL_DIR := build/model
+
+model-test:
+	mkdir -p $(MODEL_DIR)
+	iverilog -g2012 -Wall -o $(MODEL_DIR)/tb_halfrail.vvp -s tb_halfrail model/halfrail.sv model/tb_halfrail.sv
+	vvp -n $(MODEL_DIR)/tb_halfrail.vvp | tee $(MODEL_DIR)/tb_halfrail.log
+	grep -q '^failures = 0$$' $(MODEL_DIR)/tb_halfrail.log
 
 # the core blocks: build/gds/<block>.gds and doc/layout_<block>.png
 layout:

@@ -1,0 +1,179 @@
+import subprocess
+
+import pytest
+
+from halfrail import figures, svmodel, waves
+from halfrail.svmodel import ModelError
+
+# schematic values at tt, 3.3 V
+TYPICAL = {
+    "vin": 3.3, "vcore": 1.2, "cfly": 2.0e-10, "cout": 9.9e-9, "rout": 36.0,
+    "qvin": 40e-12, "qvcore": 1.5e-12, "iqvin": 2e-6, "iqvcore": 50e-6,
+    "offset": 0.0, "hysteresis": 4e-3, "delay": 4.7e-9, "ratio": 0.5, "rdiv": 240e3,
+    "vstart": 1.2, "ten": 0.0, "tstop": 2e-6,
+}
+LEVEL = 0.6
+TARGET = 0.6 / 0.5
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("svmodel")
+    svmodel.compile_model(str(path))
+    return str(path)
+
+
+def run(folder, name, schedule=((0.0, 1e-3),), **changes):
+    return svmodel.simulate(folder, {**TYPICAL, **changes}, list(schedule), name)
+
+
+@pytest.fixture(scope="module")
+def regulated(folder):
+    """Closed loop at 1 mA with the comparator offset at -5, 0 and +5 mV."""
+    return {offset: figures.regulation(run(folder, f"offset_{index}", offset=offset),
+                                       0.5e-6, 2e-6, LEVEL)
+            for index, offset in enumerate((-5e-3, 0.0, 5e-3))}
+
+
+# EVERY CYCLE PASSED
+# vref over fb holds pass high. The quiescent currents and pulse charges are
+# raised so that a factor of 2 in any one of them moves the efficiency by more
+# than the tolerance.
+LOAD = 5e-3
+PASSED = {"vref": 1.0, "iqvin": 0.5e-3, "iqvcore": 1e-3, "qvin": 40e-12, "qvcore": 20e-12}
+PASSED_VOUT = (3.3 / 2 - 36.0 * LOAD) / (1 + 36.0 / 240e3)   # 1.46978 V
+
+
+@pytest.fixture(scope="module")
+def every_cycle(folder):
+    return run(folder, "passed", schedule=((0.0, LOAD),), vstart=PASSED_VOUT, tstop=1.5e-6,
+               **PASSED)
+
+
+def test_header_matches_the_loop_bench(folder, every_cycle):
+    with open(f"{folder}/passed.txt") as handle:
+        assert handle.readline().split() == [
+            "time", "v(vout)", "v(vin)", "v(vcore)", "v(xdut.gck)", "i(vvin)", "i(vvcore)",
+            "v(fb)", "v(pass)"]
+    assert every_cycle["time"][1] == pytest.approx(100e-12)
+    assert every_cycle["v(xdut.gck)"].max() == pytest.approx(1.2)
+
+
+def test_every_cycle_passed_sits_at_half_vin_less_rout_drop(every_cycle):
+    result = figures.regulation(every_cycle, 0.5e-6, 1.5e-6, LEVEL)
+    assert result["vout_v"] == pytest.approx(PASSED_VOUT, abs=2e-3)
+
+
+def test_efficiency_from_known_charges(every_cycle):
+    # phase 1 carries half of what vout draws, load and divider together
+    vout = PASSED_VOUT
+    rate = 40e6
+    stage = (LOAD + vout / 240e3) / 2
+    power_in = (3.3 * (PASSED["iqvin"] + stage + PASSED["qvin"] * rate)
+                + 1.2 * (PASSED["iqvcore"] + PASSED["qvcore"] * rate))
+    expected = 100 * vout * LOAD / power_in                          # 42.4 %
+    result = figures.efficiency(every_cycle, 0.5e-6, 1.5e-6, LEVEL, LOAD)
+    assert result["efficiency_pct"] == pytest.approx(expected, rel=0.02)
+
+
+# CLOSED LOOP
+def test_regulated_mean_within_hysteresis_and_ripple(regulated):
+    result = regulated[0.0]
+    bound = 4e-3 / 2 / 0.5 + result["ripple_mv"] / 1e3
+    assert abs(result["vout_v"] - TARGET) <= bound
+    assert 10 < result["ripple_mv"] < 100
+
+
+def test_positive_offset_raises_the_mean(regulated):
+    shift = regulated[5e-3]["vout_v"] - regulated[0.0]["vout_v"]
+    assert shift == pytest.approx(5e-3 / 0.5, rel=0.3)
+
+
+def test_negative_offset_lowers_the_mean(regulated):
+    shift = regulated[-5e-3]["vout_v"] - regulated[0.0]["vout_v"]
+    assert shift == pytest.approx(-5e-3 / 0.5, rel=0.3)
+
+
+def test_longer_step_moves_the_mean_little(folder, regulated):
+    coarse = figures.regulation(run(folder, "coarse", step=20e-12), 0.5e-6, 2e-6, LEVEL)
+    assert coarse["vout_v"] == pytest.approx(regulated[0.0]["vout_v"], abs=0.5e-3)
+
+
+def test_startup_from_zero(folder):
+    table = run(folder, "startup", schedule=((0.0, 5e-3),), vstart=0.0, ten=100e-9, tstop=2.5e-6)
+    time = table["time"]
+    assert table["v(xdut.gck)"][time < 100e-9].max() == 0.0
+    result = figures.startup(table, 100e-9)
+    # 1.2 V on 10.1 nF at no more than (1.65 V - 0) / 36 ohm takes at least 0.2 us
+    assert 0.2 < result["startup_us"] < 5.0
+    assert 1.2 < result["startup_peak_v"] < 1.3
+
+
+# BAD INPUTS
+def test_missing_parameter_fails(folder):
+    params = dict(TYPICAL)
+    del params["rout"]
+    with pytest.raises(ModelError, match="rout"):
+        svmodel.simulate(folder, params, [(0.0, 1e-3)], "missing")
+
+
+def test_model_refuses_missing_plusarg(folder):
+    command = ["vvp", "-n", f"{folder}/halfrail.vvp"] + [
+        f"+{name}={value!r}" for name, value in TYPICAL.items() if name != "delay"]
+    result = subprocess.run(command + [f"+out={folder}/none.txt", f"+schedule={folder}/none"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "missing +delay" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "1.2", True])
+def test_non_finite_parameter_fails(folder, value):
+    with pytest.raises(ModelError):
+        run(folder, "nonfinite", vstart=value)
+
+
+def test_unknown_parameter_fails(folder):
+    with pytest.raises(ModelError, match="rdivider"):
+        run(folder, "unknown", rdivider=240e3)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("0 1e-3\n1e-6 5mA\n", "'5mA' is not a number"),
+    ("0 1e-3 2e-3\n", "expected 'time_s load_a'"),
+    ("0,1e-3\n", "expected 'time_s load_a'"),
+    ("1e-9 1e-3\n", "first load must be at time 0"),
+    ("0 1e-3\n1e-6 5e-3\n0.5e-6 1e-3\n", "does not follow"),
+    ("0 -1e-3\n", "negative"),
+    ("# nothing\n\n", "holds no load"),
+    ("0 nan\n", "'nan' is not a number"),
+])
+def test_garbled_schedule_fails(folder, text, reason):
+    with pytest.raises(ModelError, match=reason):
+        svmodel.simulate(folder, TYPICAL, text, "garbled")
+
+
+def test_schedule_comments_and_blank_lines_are_read(folder):
+    text = "# light load\n0 1e-3\n\n  2e-7 2e-3   # heavier\n"
+    table = svmodel.simulate(folder, {**TYPICAL, "tstop": 3e-7}, text, "comments")
+    assert table["time"][-1] == pytest.approx(3e-7)
+
+
+@pytest.mark.parametrize("rout", [31.25, 30.0])
+def test_rout_at_or_under_the_floor_fails(folder, rout):
+    # T / (4 Cfly) = 31.25 ohm is the least output resistance of the stage
+    with pytest.raises(ModelError, match="rout"):
+        run(folder, "floor", rout=rout)
+
+
+def test_uncompiled_folder_fails(tmp_path):
+    with pytest.raises(ModelError):
+        svmodel.simulate(str(tmp_path), TYPICAL, [(0.0, 1e-3)], "nothing")
+
+
+def test_garbled_table_fails(folder, every_cycle):
+    path = f"{folder}/garbled.txt"
+    with open(f"{folder}/passed.txt") as source, open(path, "w") as target:
+        lines = source.readlines()
+        target.writelines(lines[:50] + ["1.0e-9 garbled\n"] + lines[50:])
+    with pytest.raises(waves.MeasureError):
+        waves.read_table(path)
