@@ -40,7 +40,8 @@ def regulated(folder):
 # raised so that a factor of 2 in any one of them moves the efficiency by more
 # than the tolerance.
 LOAD = 5e-3
-PASSED = {"vref": 1.0, "iqvin": 0.5e-3, "iqvcore": 1e-3, "qvin": 40e-12, "qvcore": 20e-12}
+CHARGES = {"iqvin": 0.5e-3, "iqvcore": 1e-3, "qvin": 40e-12, "qvcore": 20e-12}
+PASSED = {"vref": 1.0, **CHARGES}
 PASSED_VOUT = (3.3 / 2 - 36.0 * LOAD) / (1 + 36.0 / 240e3)   # 1.46978 V
 
 
@@ -77,6 +78,21 @@ def test_efficiency_from_known_charges(every_cycle):
 
 
 # CLOSED LOOP
+def test_regulated_efficiency_from_counted_pulses(folder):
+    table = run(folder, "regulated_5ma", schedule=((0.0, LOAD),), **CHARGES)
+    time = table["time"]
+    edges = [edge for edge in waves.rising_edges(time, table["v(xdut.gck)"], LEVEL)
+             if 0.5e-6 <= edge <= 2e-6]
+    rate = (len(edges) - 1) / (edges[-1] - edges[0])
+    assert 0.2 * 40e6 < rate < 0.9 * 40e6
+    vout = waves.mean(time, table["v(vout)"], edges[0], edges[-1])
+    stage = (LOAD + vout / 240e3) / 2
+    power_in = (3.3 * (CHARGES["iqvin"] + stage + CHARGES["qvin"] * rate)
+                + 1.2 * (CHARGES["iqvcore"] + CHARGES["qvcore"] * rate))
+    result = figures.efficiency(table, 0.5e-6, 2e-6, LEVEL, LOAD)
+    assert result["efficiency_pct"] == pytest.approx(100 * vout * LOAD / power_in, rel=0.02)
+
+
 def test_regulated_mean_within_hysteresis_and_ripple(regulated):
     result = regulated[0.0]
     bound = 4e-3 / 2 / 0.5 + result["ripple_mv"] / 1e3
