@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/halfrail.toml
 LOOP_RUN := build/signoff/halfrail.sim.loop/spec/loop/tt
 
-.PHONY: setup test loop signoff crossings layout clean
+.PHONY: setup test loop signoff crossings layout fit clean
 
 $(VENV)/.done: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -32,6 +32,20 @@ layout:
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# MODEL PARAMETERS
+# The block runs of the loop model at one corner (make fit CORNER=ss_hot), through
+# a configuration under build/ that adds the fit as a command bench.
+CORNER := tt
+FIT_DIR := build/fit
+FIT_CELLS := "comparator", "divider", "vout_detect", "clock_gate", "nonoverlap", "level_shifter", "gate_driver", "power_stage"
+
+fit: setup
+	mkdir -p $(FIT_DIR)
+	printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name = "fit"' \
+	  'cell = [$(FIT_CELLS)]' 'command = "python3 -m halfrail.fit"' 'minutes = 20' > $(FIT_DIR)/fit.toml
+	rm -rf $(FIT_DIR)/$(CORNER)
+	signoff sim $(FIT_DIR)/fit.toml fit --corner $(CORNER) --samples 0 --out $(FIT_DIR)/$(CORNER)
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's

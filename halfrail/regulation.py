@@ -5,14 +5,13 @@ sample uses the same header and netlist, so it keeps one mismatch draw.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from halfrail import figures, trim, waves
+from halfrail.decks import ROOT, BenchError, deck, model_lines, simulate
 from halfrail.waves import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
 TRIM_CONDITIONS = {"temp": 25.0, "vdd": 3.3, "vcore": 1.2}
 TRIM_LOAD_A = 1e-3
 TRIM_STOP_S = 2.0e-6
@@ -34,58 +33,6 @@ VIN_SETTLE_S = 0.4e-6
 EFFICIENCY_WINDOW_S = 0.5e-6
 # the deck's parameter for the end of each load, in the order of LOADS
 LOAD_ENDS = ("t2", "t1", "t05", "teff")
-
-
-class BenchError(Exception):
-    """A simulation that did not run or did not give its figure."""
-
-
-def model_lines(header_path):
-    """The header's model and option lines, without its temperature and rails."""
-    lines = Path(header_path).read_text().splitlines()
-    kept = [line for line in lines if not line.lower().startswith((".temp", ".param"))]
-    if not any(line.lower().startswith(".lib") for line in kept):
-        raise BenchError(f"{header_path}: no model libraries")
-    return kept
-
-
-def deck(template, models, netlist, conditions, params):
-    """A bench deck with its title, the models, the conditions and the cells in place of its include."""
-    lines = Path(template).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".include $ROOT/cells/halfrail.sp"):
-            body += [f".include {netlist}", f".include {ROOT / 'cells' / 'halfrail.sp'}"]
-        elif line.startswith(".param ") and "=" in line:
-            names = dict(item.split("=", 1) for item in line.split()[1:])
-            unknown = set(params) - set(names)
-            if unknown:
-                raise BenchError(f"{template}: no parameter {', '.join(sorted(unknown))}")
-            names.update({key: str(value) for key, value in params.items()})
-            body.append(".param " + " ".join(f"{key}={value}" for key, value in names.items()))
-        else:
-            body.append(line)
-    head = [lines[0], *models, f".temp {conditions['temp']}",
-            f".param vdd={conditions['vdd']}", f".param vcore={conditions['vcore']}"]
-    return "\n".join(head + body) + "\n"
-
-
-def simulate(name, text, folder, table):
-    """Run one deck in its own subfolder; an ngspice error or a missing table fails the bench."""
-    work = Path(folder) / name
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(text)
-    with open(work / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    output = (work / "run.log").read_text()
-    # the transient fallback of a failed operating point drops the deck's .ic
-    bad = [line.strip()[-160:] for line in output.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "transient op started" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed ({bad[:2] or result.returncode}); see {work / 'run.log'}")
-    return waves.read_table(work / table)
 
 
 def worst(values, pick):
