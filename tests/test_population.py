@@ -1,0 +1,75 @@
+import pytest
+
+from halfrail import population, trim
+from halfrail import svmodel
+
+# typical block figures at tt, and the divider's ratio at each code
+TYPICAL = {
+    "cfly": 2.0e-10, "cout": 9.9e-9, "rout": 36.0, "qvin": 40e-12, "qvcore": 1.5e-12,
+    "iqvin": 2e-6, "iqvcore": 50e-6, "offset": 0.0, "hysteresis": 4e-3, "delay": 4.7e-9,
+    "rdiv": 240e3, "ratios": [0.6 / (1.155 + 0.006 * code) for code in range(16)],
+}
+CORNER = {"temp": 25.0, "vdd": 3.3, "vcore": 1.2}
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("population")
+    svmodel.compile_model(path)
+    return path
+
+
+def trimmed(folder, offset, name):
+    fitted = dict(TYPICAL, offset=offset)
+    return population.trim_and_hold(folder, fitted, fitted, CORNER, name)
+
+
+@pytest.fixture(scope="module")
+def centred(folder):
+    return trimmed(folder, 0.0, "centred")
+
+
+def test_centred_sample_needs_little_trim(centred):
+    assert abs(centred["trim_code"] - trim.CENTRE_CODE) <= 2
+    assert centred["error_after_trim_mv"] < 12
+    assert not centred["trim_saturated"]
+
+
+@pytest.mark.parametrize("offset, shift", [(0.015, -5), (-0.015, 5)])
+def test_synthetic_offset_moves_the_code_by_its_size_and_sign(folder, centred, offset, shift):
+    # 15 mV at fb is 15 mV / ratio at vout, about 30 mV or five 6 mV steps
+    result = trimmed(folder, offset, f"offset_{offset:+.3f}")
+    assert abs(result["trim_code"] - (centred["trim_code"] + shift)) <= 1
+    assert result["error_before_trim_mv"] > 20
+    assert result["error_after_trim_mv"] < 12
+    assert not result["trim_saturated"]
+
+
+@pytest.mark.parametrize("offset, code", [(0.040, 0), (-0.040, 15)])
+def test_offset_past_the_range_saturates_and_says_so(folder, offset, code):
+    result = trimmed(folder, offset, f"saturated_{offset:+.3f}")
+    assert result["trim_code"] == code
+    assert result["trim_saturated"] == 1
+
+
+def test_garbled_measurement_fails(folder, monkeypatch, tmp_path):
+    bad = tmp_path / "bad_measurement.txt"
+    bad.write_text("vout_v = 1.2O3\n")
+    monkeypatch.setattr(population, "reading", lambda *args: bad)
+    with pytest.raises(trim.TrimError):
+        trimmed(folder, 0.0, "garbled")
+
+
+def test_missing_measurement_fails(folder, monkeypatch, tmp_path):
+    monkeypatch.setattr(population, "reading", lambda *args: tmp_path / "absent.txt")
+    with pytest.raises(trim.TrimError):
+        trimmed(folder, 0.0, "missing")
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ([("0p5ma", 3.0), ("5ma", -7.5)], ("5ma", -7.5)),
+    ([("5ma", -7.5), ("0p5ma", 3.0)], ("5ma", -7.5)),
+    ([("0p5ma", 9.0), ("5ma", -2.0)], ("0p5ma", 9.0)),
+])
+def test_largest_error_by_magnitude_in_either_order(errors, worst):
+    assert population.largest(errors) == worst
