@@ -207,7 +207,7 @@ def idle(runner):
 
 def comparator(runner):
     names = ["trip_upper_v", "trip_lower_v", "vrefv", "hysteresis_mv", "offset_mv", "delay_5mv_ns"]
-    values = runner.run("comparator", "comparator.sp", names)
+    values = runner.run("comparator", "model_comparator.sp", names)
     return comparator_parameters(values["trip_upper_v"], values["trip_lower_v"], values["vrefv"],
                                  values["hysteresis_mv"], values["offset_mv"], values["delay_5mv_ns"])
 
