@@ -1,25 +1,43 @@
 # Comparator: delay on the drawn layout
 
 ## Failure
-On the extracted comparator at its present sizes the delay for 5 mV of overdrive (benches/comparator.sp, delay_5mv_ns, signoff/comparator.toml) is 6.24 ns at ss_hot, 5.33 ns at ss_cold, 4.70 ns at tt and 3.78 ns at ff_cold, against 5 ns. The schematic with small wire estimates gave 4.25, 3.76, 3.21 and 2.62 ns.
+On the first drawn comparator the delay for 5 mV of overdrive (benches/comparator.sp, delay_5mv_ns, signoff/comparator.toml) was 6.24 ns at ss_hot, 5.33 ns at ss_cold, 4.70 ns at tt and 3.78 ns at ff_cold on the C-only extraction, against 5 ns. The schematic with small wire estimates gave 4.25, 3.76, 3.21 and 2.62 ns.
 
 ## Cause
-A probe of the ss_hot run (decision nodes saved from the extracted netlist) puts most of the delay in the decision stage:
+A probe of the extracted ss_hot run shows where the time goes on the pass step:
 
-| Step | pa - pb crosses | la - lb crosses | bo at mid-rail | pass at mid-rail |
-|---|---|---|---|---|
-| fb rising (skip) | 0.2 ns | 4.5 ns | 5.0 ns | 5.6 ns |
-| fb falling (pass) | 0.2 ns | 4.3 ns | 5.7 ns | 6.3 ns |
+| Step | pa - pb at 90% | la - lb crosses | pass at mid-rail |
+|---|---|---|---|
+| first layout | 3.5 ns | 4.3 ns | 6.2 ns |
 
-The latch flips only once the preamplifier output has overcome the hysteresis, so the load on pa and pb and the decision tail current (XMT2, 14 uA) set most of it. The extracted wiring is:
+The decision stage is slew-limited, not regeneration-limited. With la high, the cross-coupled load XM11 carries the whole XM7 current, and its short channel raises that current as la falls. So la falls at only about 70 mV/ns until lb starts to move, and the excess current that drives it is set by the decision input pair's gm times the preamplifier overdrive (about 30 mV at pa - pb). The preamplifier itself settles with a time constant of about 1.5 ns into its wire.
 
-| Net | Extracted (fF) | Aim (fF) |
-|---|---|---|
-| pa, pb | 14.7, 14.0 | 10 |
-| la, lb | 9.5, 9.3 | 5 |
-| bd, bo | 3.4, 3.1 | 3 |
+Sensitivities from the extracted ss_hot netlist, edited by hand (scratch runs, not signoff):
 
-On pa and pb most of it is the track across the interdigitated bleed loads (about 39 um) with their drain straps, and about 2.5 fF each of coupling to rd and to each other. On la and lb it is the drops of the 8-finger cross pair and the diode loads, and about 2.4 fF from la to lb.
+| Change | delay_5mv_ns at ss_hot |
+|---|---|
+| none | 6.24 |
+| every wire capacitor on pa and pb removed (14.5 fF) | 5.36 |
+| every wire capacitor on la and lb removed (9.4 fF) | 4.67 |
+| XMT2 tail 14 to 20 uA (current 43.1 to 48.6 uA, hysteresis 4.57 to 5.03 mV) | 5.85 |
+| XMT3 width doubled (current 43.1 to 44.6 uA) | 5.97 |
 
-## Fix
-Not finished. The next steps are a shorter bleed and diode row on pa and pb, shared drops for the gate and drain of each cross-pair half, and more tail current in XMT2 and XMT3 within about 55 uA for the comparator at tt (48.5 uA now).
+## Changes
+- The bleed loads XMC1, XMC2 and the bleed reference XMR3 are two fingers of 1.75 um instead of seven of 0.5 um, same W and L. The interdigitated bleed row is much shorter, and pa and pb fall from 14.7 and 14.0 fF to 12.4 and 11.6 fF.
+- XMT3 is 0.9 um wide (was 0.45 um), which speeds the bo edge for about 4 uA at tt.
+
+We also drew the decision loads with half the fingers (XM9 and XM10 two fingers of 0.6 um, XM11 and XM12 four of 0.59 um). That took la and lb to 7.8 fF and the delay to 5.59 ns at ss_hot, 4.61 at ss_cold, 4.26 at tt and 3.45 at ff_cold. On the three mismatch samples at tt, though, sample 2 gave 2.32 mV of hysteresis (below 3 mV) and sample 1 stopped with "Timestep too small" in the triangle run, so that change was taken back.
+
+## Result
+Extracted layout, signoff run of signoff/comparator.toml (DRC clean, LVS match, 4892 um2):
+
+| Corner | delay_5mv_ns | hysteresis_mv | current_ua |
+|---|---|---|---|
+| tt | 4.50 | 4.08 | 52.6 |
+| ss_hot | 5.88 | 4.71 | 44.6 |
+| ss_cold | 4.94 | 4.11 | 40.9 |
+| ff_cold | 3.66 | 3.78 | 70.4 |
+
+Mismatch samples at tt (signoff sim of signoff/halfrail.toml, extracted): hysteresis 5.47, 3.87 and 4.48 mV, delay 4.82, 4.43 and 4.59 ns. Sample 1 keeps only 0.53 mV of margin to 6 mV. Noise at ss_hot (comparator_noise, extracted) is 0.295 mV against 0.3 mV.
+
+The delay still misses 5 ns at ss_hot by 0.88 ns. Tail current alone cannot close it within about 55 uA at tt. The remaining options are fewer decision-load fingers with a check of the hysteresis spread on more than three samples, and a decision stage with a smaller la swing.
