@@ -6,7 +6,7 @@ On the first drawn comparator the delay for 5 mV of overdrive (benches/comparato
 ## Cause
 A probe of the extracted ss_hot run shows where the time goes on the pass step:
 
-| Step | pa - pb at 90% | la - lb crosses | pass at mid-rail |
+| Step | pa - pb near its peak | la - lb crosses | pass at mid-rail |
 |---|---|---|---|
 | first layout | 3.5 ns | 4.3 ns | 6.2 ns |
 
