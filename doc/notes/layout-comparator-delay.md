@@ -40,4 +40,13 @@ Extracted layout, signoff run of signoff/comparator.toml (DRC clean, LVS match, 
 
 Mismatch samples at tt (signoff sim of signoff/halfrail.toml, extracted): hysteresis 5.47, 3.87 and 4.48 mV, delay 4.82, 4.43 and 4.59 ns. Sample 1 keeps only 0.53 mV of margin to 6 mV. Noise at ss_hot (comparator_noise, extracted) is 0.295 mV against 0.3 mV.
 
+Further scratch runs on the extracted ss_hot netlist of this layout (5.88 ns) show that the decision input pair is already near its best size:
+
+| Change | delay_5mv_ns | hysteresis_mv | current_ua |
+|---|---|---|---|
+| none | 5.88 | 4.71 | 44.6 |
+| XM7 and XM8 twice as wide | 6.37 | 3.49 | 44.7 |
+| XM7 and XM8 half as wide | 6.10 | 6.69 | 44.5 |
+| XMT3 1.35 um | 5.80 | 4.71 | 45.7 |
+
 The delay still misses 5 ns at ss_hot by 0.88 ns. Tail current alone cannot close it within about 55 uA at tt. The remaining options are fewer decision-load fingers with a check of the hysteresis spread on more than three samples, and a decision stage with a smaller la swing.
