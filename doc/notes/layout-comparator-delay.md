@@ -49,4 +49,13 @@ Further scratch runs on the extracted ss_hot netlist of this layout (5.88 ns) sh
 | XM7 and XM8 half as wide | 6.10 | 6.69 | 44.5 |
 | XMT3 1.35 um | 5.80 | 4.71 | 45.7 |
 
-The delay still misses 5 ns at ss_hot by 0.88 ns. Tail current alone cannot close it within about 55 uA at tt. The remaining options are fewer decision-load fingers with a check of the hysteresis spread on more than three samples, and a decision stage with a smaller la swing.
+Two more layouts were run through signoff/comparator.toml and the mismatch samples, and neither was kept:
+
+| Layout | ss_hot | ss_cold | tt | ff_cold | la, lb (fF) | Hysteresis on samples 1 to 3 at tt (mV) |
+|---|---|---|---|---|---|---|
+| la and lb tracks one pitch further apart | 5.80 | 4.88 | 4.44 | 3.61 | 9.2, 9.1 | 3.29, 4.09, 2.89 |
+| same, with the halved decision loads and XM14 beside XM13 | 5.58 | 4.73 | 4.24 | 3.42 | 7.7, 7.5 | 4.70, 2.25, 4.06 |
+
+Removing only the la to lb coupling (2.35 fF) from the extracted ss_hot netlist gave 5.27 ns, so that coupling costs about twice its share. The wider track spacing took it only to 1.91 fF, because most of it lies in the cross pair itself. Moving XM14 beside XM13 added about 1 fF to bd and bo.
+
+The delay still misses 5 ns at ss_hot by 0.88 ns. Tail current alone cannot close it within about 55 uA at tt. Every layout change we tried (halved decision loads, wider la and lb spacing, XMT3 and XMT2 current) together would reach about 5.3 ns, so the decision stage needs a smaller la swing or less capacitance in the cross pair itself. The hysteresis spread also has to shrink first, because the three samples move by up to 1.5 mV with layout changes that leave the devices alone (layout-comparator-samples.md).
