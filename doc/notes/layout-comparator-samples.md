@@ -8,7 +8,7 @@ The three fixed-seed mismatch samples of signoff/halfrail.toml (comparator bench
 | first drawn layout | 3.88 | 3.89 | 4.33 |
 | two-finger bleeds, 0.9 um XMT3 (kept) | 5.47 | 3.87 | 4.48 |
 | as kept, la and lb tracks one pitch further apart | 3.29 | 4.09 | 2.89 |
-| halved decision loads | stopped | 2.32 | not read |
+| halved decision loads | stopped | 2.32 | 3.91 |
 | halved decision loads, wider la and lb spacing, XM14 beside XM13 | 4.70 | 2.25 | 4.06 |
 
 The third row moves only two Metal2 tracks, yet sample 3 falls below 3 mV. With the halved decision loads, sample 1 once stopped with "Timestep too small" in the triangle run (see comparator-timestep-sample.md).
