@@ -13,11 +13,11 @@ Vref vrefsrc 0 0.6
 Rref vrefsrc vref 1k
 
 * SIGNAL AT FB
-* step = 0 gives the triangle at 6 mV/us for the trip points, step = 1 the overdrive steps
+* step = 0 gives the triangle at 12 mV/us for the trip points, step = 1 the overdrive steps
 * around the trip points tu and tl that the triangle found.
 .param step=0 tu=0.602 tl=0.598
 Vtri divmid 0 pwl(0 {2*(0.6-10m)*(1-step)} 1u {2*(0.6-10m)*(1-step)}
-+ 4.333u {2*(0.6+10m)*(1-step)} 4.833u {2*(0.6+10m)*(1-step)} 8.167u {2*(0.6-10m)*(1-step)})
++ 2.667u {2*(0.6+10m)*(1-step)} 3.167u {2*(0.6+10m)*(1-step)} 4.833u {2*(0.6-10m)*(1-step)})
 * Steps start from the window centre, where the previous decision holds.
 .param hr={0.5*(tu+tl)} hf={0.5*(tu+tl)}
 Vstep divsel divmid pwl(0 {2*(tl-5m)*step}
@@ -55,12 +55,12 @@ save v(fb) v(vref) v(pass) v(vcore)
 * TRIP POINTS
 * The decision stage flips within a few hundred ps, so the step is held to
 * 200 ps; a 10 ns step across the flip stopped in the solver on a sample.
-tran 10n 8.2u 0 200p
+tran 10n 4.9u 0 200p
 let vhalf = 0.5*v(vcore)[0]
 let tup = -1
 let tdn = -1
 meas tran tup when v(pass)=$&vhalf fall=1 td=1u
-meas tran tdn when v(pass)=$&vhalf rise=1 td=4.833u
+meas tran tdn when v(pass)=$&vhalf rise=1 td=3.167u
 if (tup < 0) | (tdn < 0)
   echo "comparator: no trip found on the triangle"
   quit
@@ -83,7 +83,7 @@ alterparam tu = $&fbup
 alterparam tl = $&fbdn
 alterparam step = 1
 reset
-tran 10p 210n
+tran 10p 210n 0 50p
 let vhalf = 0.5*v(vcore)[0]
 let tfr = -1
 let tpr = -1

@@ -60,7 +60,7 @@ xg4_wire_est g4 vss cparasitic c=80f
 .tran 0.5n {tstop} 0 50p
 
 .control
-save v(vout) v(xdut.gck) i(vvin) i(vvcore) i(vvout)
+save v(vout) v(xdut.gck) v(xdut.xstage.cb) i(vvin) i(vvcore) i(vvout)
 run
 
 * WINDOWS
@@ -80,6 +80,8 @@ let ivcore_quiet = -999
 let ivin_quiet = -999
 let first_pulse = -999
 let eighth_pulse = -999
+let gck_edge = -999
+let plate_edge = -999
 meas tran iout avg i(vvout) from=$&pulsed_from to=$&pulsed_to
 meas tran vheld avg v(vout) from=$&pulsed_from to=$&pulsed_to
 meas tran ivin avg i(vvin) from=$&pulsed_from to=$&pulsed_to
@@ -88,11 +90,16 @@ meas tran ivcore_quiet avg i(vvcore) from=$&quiet_from to=$&quiet_to
 meas tran ivin_quiet avg i(vvin) from=$&quiet_from to=$&quiet_to
 meas tran first_pulse when v(xdut.gck)=0.5 rise=1
 meas tran eighth_pulse when v(xdut.gck)=0.5 rise=8 td=$&pulsed_from
+* latency from gck to the switches: the bottom plate rising through half the held output
+meas tran gck_edge when v(xdut.gck)=0.5 rise=4 td=$&pulsed_from
+meas tran plate_edge when v(xdut.xstage.cb)=0.6 rise=1 td=$&gck_edge
 
 * CHECKS
 * every cycle of the pulsed window is a pulse and none comes before pass
-let found = vector(8)
+let found = vector(10)
 let found[7] = vheld
+let found[8] = gck_edge
+let found[9] = plate_edge
 let found[0] = iout
 let found[1] = ivin
 let found[2] = ivcore
@@ -113,7 +120,8 @@ else
     let ivcore_a = ivcore
     let ivcore_quiet_a = ivcore_quiet
     let ivin_quiet_a = ivin_quiet
-    print period_s vout_v iout_a ivin_a ivcore_a ivcore_quiet_a ivin_quiet_a
+    let latency_s = plate_edge - gck_edge
+    print period_s vout_v iout_a ivin_a ivcore_a ivcore_quiet_a ivin_quiet_a latency_s
   end
 end
 .endc

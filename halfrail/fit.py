@@ -97,7 +97,7 @@ def units_multiplier(netlist, instances):
 
 # ARITHMETIC
 
-def stage_parameters(vin, vout, period, iout, ivin, ivcore, ivcore_quiet):
+def stage_parameters(vin, vout, period, iout, ivin, ivcore, ivcore_quiet, latency):
     """Output resistance and the charge a pulse beyond the ideal 2:1 from the stage run.
 
     Currents are the deck's means: iout into the holding source, ivin and ivcore
@@ -109,10 +109,12 @@ def stage_parameters(vin, vout, period, iout, ivin, ivcore, ivcore_quiet):
         raise BenchError("stage: a supply takes current in")
     if not 0 < vout < vin / 2:
         raise BenchError(f"stage: held output {vout} V outside 0 to half of {vin} V")
+    if not 0 < latency < period / 2:
+        raise BenchError(f"stage: {latency:.4g} s from gck to the bottom plate, outside 0 to half a period")
     rout = (vin / 2 - vout) / iout
     qvin = -ivin * period - iout * period / 2
     qvcore = -(ivcore - ivcore_quiet) * period
-    return {"rout": rout, "qvin": qvin, "qvcore": qvcore}
+    return {"rout": rout, "qvin": qvin, "qvcore": qvcore, "latency": latency}
 
 
 def comparator_parameters(trip_upper, trip_lower, vref, hysteresis_mv, offset_mv, delay_ns):
@@ -191,11 +193,11 @@ def units(runner):
 
 
 def stage(runner):
-    names = ["period_s", "vout_v", "iout_a", "ivin_a", "ivcore_a", "ivcore_quiet_a"]
+    names = ["period_s", "vout_v", "iout_a", "ivin_a", "ivcore_a", "ivcore_quiet_a", "latency_s"]
     values = runner.run("stage", "model_stage.sp", names)
     # vin is the corner's supply at the source, as the model is fed
     return stage_parameters(runner.corner["vdd"], values["vout_v"], values["period_s"], values["iout_a"],
-                            values["ivin_a"], values["ivcore_a"], values["ivcore_quiet_a"])
+                            values["ivin_a"], values["ivcore_a"], values["ivcore_quiet_a"], values["latency_s"])
 
 
 def idle(runner):

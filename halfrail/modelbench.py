@@ -37,14 +37,32 @@ def corner_conditions(environment):
             "vcore": float(environment["SIGNOFF_VCORE"])}
 
 
+PERIOD_S = 25e-9
+SETTLED = 1.001
+
 # block figures that the model takes as they are fitted
-FITTED = ("cfly", "cout", "rout", "qvin", "qvcore", "iqvin", "iqvcore", "offset", "hysteresis", "delay", "rdiv")
+FITTED = ("cfly", "cout", "rout", "qvin", "qvcore", "iqvin", "iqvcore", "offset", "hysteresis", "delay",
+          "latency", "rdiv")
+
+
+def flying_capacitance(cfly, rout, period=PERIOD_S):
+    """Cfly for the model: the unit deck's, or the least that the measured rout allows.
+
+    The model's stage cannot go under Rout = T / (4 Cfly). Where the switches
+    settle fully in each phase (ff_cold) the stage run reads up to about 1 %
+    under that floor, because the switch gates couple charge into the
+    output, so the model then takes Cfly = T / (4 Rout) with the phases
+    settled to 0.1 %.
+    """
+    least = SETTLED * period / (4 * rout)
+    return max(cfly, least)
 
 
 def model_inputs(fitted, vin, vcore, code):
     """Model parameters at one input and code from the fitted block figures."""
     params = {name: fitted[name] for name in FITTED}
-    params.update({"vin": vin, "vcore": vcore, "vref": VREF, "ratio": fitted["ratios"][code]})
+    params.update({"vin": vin, "vcore": vcore, "vref": VREF, "ratio": fitted["ratios"][code],
+                   "cfly": flying_capacitance(fitted["cfly"], fitted["rout"])})
     return params
 
 
@@ -87,6 +105,7 @@ def run(environment, folder):
     out = {
         "rout_ohm": fitted["rout"],
         "cfly_pf": 1e12 * fitted["cfly"],
+        "cfly_model_pf": 1e12 * flying_capacitance(fitted["cfly"], fitted["rout"]),
         "cout_nf": 1e9 * fitted["cout"],
         "qvin_pc": 1e12 * fitted["qvin"],
         "qvcore_pc": 1e12 * fitted["qvcore"],
@@ -95,6 +114,7 @@ def run(environment, folder):
         "offset_mv": 1e3 * fitted["offset"],
         "hysteresis_mv": 1e3 * fitted["hysteresis"],
         "delay_ns": 1e9 * fitted["delay"],
+        "latency_ns": 1e9 * fitted["latency"],
         "ratio": fitted["ratios"][trim.CENTRE_CODE],
     }
 

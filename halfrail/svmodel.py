@@ -17,7 +17,7 @@ IMAGE = "halfrail.vvp"
 
 REQUIRED = ("vin", "vcore", "cfly", "cout", "rout", "qvin", "qvcore", "iqvin", "iqvcore",
             "offset", "hysteresis", "delay", "ratio", "rdiv", "vstart", "ten", "tstop")
-OPTIONAL = {"period": 25e-9, "high": 12.4e-9, "vref": 0.6, "step": 10e-12, "dtout": 100e-12}
+OPTIONAL = {"period": 25e-9, "high": 12.4e-9, "vref": 0.6, "latency": 0.0, "step": 10e-12, "dtout": 100e-12}
 
 # what vvp prints on a $fatal, a runtime error or an unreadable plusarg
 LOG_ERRORS = ("FATAL", "ERROR", "WARNING", "error:", "warning:")

@@ -23,6 +23,7 @@ module halfrail_loop (
   input  real    offset,
   input  real    hysteresis,
   input  real    delay,
+  input  real    latency,
   input  real    ratio,
   input  real    rdiv,
   input  real    vstart,
@@ -39,7 +40,7 @@ module halfrail_loop (
   output real    resistance     // of either phase
 );
   event   tick;
-  longint step_fs, period_fs, high_fs, delay_fs, enable_fs;
+  longint step_fs, period_fs, high_fs, delay_fs, latency_fs, enable_fs;
   real    lower, upper;
 
   // COMPARATOR
@@ -83,13 +84,22 @@ module halfrail_loop (
   assign gck = clk && passed;
 
   // STAGE
-  // phase 1 while gck is high, Cfly parked across vout otherwise
-  real vcf, current;
+  // Phase 1 lasts the clock's high time and starts a latency after gck rises
+  // (non-overlap, shifters and drivers). Cfly is parked across vout otherwise.
+  real    vcf, current;
+  logic   gck_before, phase1;
+  longint rise_fs;              // last rising edge of gck
 
-  assign current = gck ? (vin - vcf - vout) / resistance : (vcf - vout) / resistance;
+  always @(tick) begin
+    gck_before <= gck;
+    if (gck && !gck_before) rise_fs <= now;
+  end
+
+  assign phase1 = rise_fs >= 0 && now >= rise_fs + latency_fs && now < rise_fs + latency_fs + high_fs;
+  assign current = phase1 ? (vin - vcf - vout) / resistance : (vcf - vout) / resistance;
 
   always @(tick)
-    vcf <= vcf + step * (gck ? current : -current) / cfly;
+    vcf <= vcf + step * (phase1 ? current : -current) / cfly;
 
   // OUTPUT NODE
   longint change_at[$];         // fs
@@ -121,7 +131,7 @@ module halfrail_loop (
   always @(tick) high_steps <= gck ? high_steps + 1 : 0;
 
   assign charging = gck && high_steps < spread_steps;
-  assign ivin = iqvin + (gck ? current : 0.0) + (charging ? qvin / (spread_steps * step) : 0.0);
+  assign ivin = iqvin + (phase1 ? current : 0.0) + (charging ? qvin / (spread_steps * step) : 0.0);
   assign ivcore = iqvcore + (charging ? qvcore / (spread_steps * step) : 0.0);
 
   // PHASE RESISTANCE
@@ -164,6 +174,7 @@ module halfrail_loop (
     check("offset", offset, -1.0, 1.0);
     check("hysteresis", hysteresis, 0.0, 1.0);
     check("delay", delay, 0.0, 1e-6);
+    check("latency", latency, 0.0, period - high - step);
     check("ratio", ratio, 1e-3, 1.0);
     check("rdiv", rdiv, 1.0, 1e12);
     check("vstart", vstart, 0.0, vin);
@@ -180,6 +191,7 @@ module halfrail_loop (
     period_fs = longint'(period * 1e15);
     high_fs = longint'(high * 1e15);
     delay_fs = longint'(delay * 1e15);
+    latency_fs = longint'(latency * 1e15);
     enable_fs = longint'(ten * 1e15);
     lower = vref + offset - hysteresis / 2;
     upper = vref + offset + hysteresis / 2;
@@ -187,6 +199,8 @@ module halfrail_loop (
     pass = 1'b0;
     clk = clock_high(0);
     passed = 1'b0;
+    gck_before = 1'b0;
+    rise_fs = -1;
     vcf = vstart;
     vout = vstart;
     load = 0.0;
@@ -207,7 +221,7 @@ endmodule
 // PLUSARG TOP LEVEL
 module halfrail;
   real vin, vcore, period, high, cfly, cout, rout, qvin, qvcore, iqvin, iqvcore;
-  real vref, offset, hysteresis, delay, ratio, rdiv, vstart, ten, tstop, step, dtout;
+  real vref, offset, hysteresis, delay, latency, ratio, rdiv, vstart, ten, tstop, step, dtout;
   string schedule, out;
   logic run = 1'b0;
 
@@ -217,7 +231,7 @@ module halfrail;
 
   halfrail_loop loop (
     .run, .vin, .vcore, .period, .high, .cfly, .cout, .rout, .qvin, .qvcore, .iqvin, .iqvcore,
-    .vref, .offset, .hysteresis, .delay, .ratio, .rdiv, .vstart, .ten, .step,
+    .vref, .offset, .hysteresis, .delay, .latency, .ratio, .rdiv, .vstart, .ten, .step,
     .now, .vout, .fb, .ivin, .ivcore, .gck, .pass, .load, .resistance);
 
   // PLUSARGS
@@ -314,6 +328,7 @@ module halfrail;
     offset     = required("offset");
     hysteresis = required("hysteresis");
     delay      = required("delay");
+    latency    = optional("latency", 0.0);
     ratio      = required("ratio");
     rdiv       = required("rdiv");
     vstart     = required("vstart");

@@ -52,6 +52,7 @@ module tb_halfrail;
   localparam real VIN = 3.3, VCORE = 1.2, CFLY = 2.0e-10, COUT = 9.9e-9, ROUT = 36.0;
   localparam real QVIN = 40e-12, QVCORE = 1.5e-12, IQVIN = 2e-6, IQVCORE = 50e-6;
   localparam real VREF = 0.6, HYSTERESIS = 4e-3, DELAY = 4.7e-9, RATIO = 0.5, RDIV = 240e3;
+  localparam real LATENCY = 2.5e-9;   // gck to the switches, typical from the stage run
   localparam real PERIOD = 25e-9, HIGH = 12.4e-9, STEP = 10e-12;
 
   // the specification's start-up limits
@@ -86,7 +87,7 @@ module tb_halfrail;
   halfrail_loop passed (
     .run(passed_run), .vin(VIN), .vcore(VCORE), .period(PERIOD), .high(HIGH), .cfly(CFLY),
     .cout(COUT), .rout(ROUT), .qvin(QVIN), .qvcore(QVCORE), .iqvin(IQVIN), .iqvcore(IQVCORE),
-    .vref(1.0), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .ratio(RATIO), .rdiv(RDIV),
+    .vref(1.0), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .latency(LATENCY), .ratio(RATIO), .rdiv(RDIV),
     .vstart(PASSED_VOUT), .ten(0.0), .step(STEP),
     .now(passed_now), .vout(passed_vout), .fb(passed_fb), .ivin(passed_ivin),
     .ivcore(passed_ivcore), .gck(passed_gck), .pass(passed_pass), .load(passed_load),
@@ -118,7 +119,7 @@ module tb_halfrail;
   halfrail_loop load_step (
     .run(step_run), .vin(VIN), .vcore(VCORE), .period(PERIOD), .high(HIGH), .cfly(CFLY),
     .cout(COUT), .rout(ROUT), .qvin(QVIN), .qvcore(QVCORE), .iqvin(IQVIN), .iqvcore(IQVCORE),
-    .vref(VREF), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .ratio(RATIO), .rdiv(RDIV),
+    .vref(VREF), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .latency(LATENCY), .ratio(RATIO), .rdiv(RDIV),
     .vstart(TARGET), .ten(0.0), .step(STEP),
     .now(step_now), .vout(step_vout), .fb(step_fb), .ivin(step_ivin), .ivcore(step_ivcore),
     .gck(step_gck), .pass(step_pass), .load(step_load), .resistance(step_r));
@@ -151,7 +152,7 @@ module tb_halfrail;
   halfrail_loop start_up (
     .run(start_run), .vin(VIN), .vcore(VCORE), .period(PERIOD), .high(HIGH), .cfly(CFLY),
     .cout(COUT), .rout(ROUT), .qvin(QVIN), .qvcore(QVCORE), .iqvin(IQVIN), .iqvcore(IQVCORE),
-    .vref(VREF), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .ratio(RATIO), .rdiv(RDIV),
+    .vref(VREF), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .latency(LATENCY), .ratio(RATIO), .rdiv(RDIV),
     .vstart(0.0), .ten(ENABLE_AT), .step(STEP),
     .now(start_now), .vout(start_vout), .fb(start_fb), .ivin(start_ivin), .ivcore(start_ivcore),
     .gck(start_gck), .pass(start_pass), .load(start_load), .resistance(start_r));

@@ -84,34 +84,36 @@ def test_stage_parameters_known_answer():
     # 10 mA out, 20 pC of vin charge and 0.375 pC of core charge beyond the ideal a pulse
     period = 25e-9
     result = fit.stage_parameters(vin=3.3, vout=1.2, period=period, iout=10e-3,
-                                  ivin=-(5e-3 + 20e-12 / period), ivcore=-20e-6, ivcore_quiet=-5e-6)
+                                  ivin=-(5e-3 + 20e-12 / period), ivcore=-20e-6, ivcore_quiet=-5e-6,
+                                  latency=2.5e-9)
     assert result["rout"] == pytest.approx(45.0, rel=1e-9)
     assert result["qvin"] == pytest.approx(20e-12, rel=1e-9)
     assert result["qvcore"] == pytest.approx(0.375e-12, rel=1e-9)
+    assert result["latency"] == 2.5e-9
 
 
 def test_stage_parameters_catch_a_wrong_share_of_the_input_charge():
     # had the whole of iout T been taken as the phase-1 charge, qvin would be negative
     period = 25e-9
-    result = fit.stage_parameters(3.3, 1.2, period, 10e-3, -6e-3, -20e-6, -5e-6)
+    result = fit.stage_parameters(3.3, 1.2, period, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9)
     assert result["qvin"] == pytest.approx(6e-3 * period - 5e-3 * period, rel=1e-9)
     assert result["qvin"] > 0
 
 
 def test_stage_parameters_refuse_currents_of_the_wrong_sign():
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 1.2, 25e-9, -10e-3, -6e-3, -20e-6, -5e-6)
+        fit.stage_parameters(3.3, 1.2, 25e-9, -10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9)
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, 6e-3, -20e-6, -5e-6)
+        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, 6e-3, -20e-6, -5e-6, 2.5e-9)
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, -6e-3, 20e-6, -5e-6)
+        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, -6e-3, 20e-6, -5e-6, 2.5e-9)
 
 
 def test_stage_parameters_refuse_an_output_outside_the_stage_range():
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 0.0, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6)
+        fit.stage_parameters(3.3, 0.0, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9)
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 1.7, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6)
+        fit.stage_parameters(3.3, 1.7, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9)
 
 
 def test_comparator_parameters_known_answer():
@@ -179,3 +181,9 @@ def test_main_refuses_to_run_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert fit.main([]) == 2
     assert "missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("latency", [-1e-9, 0.0, 12.5e-9])
+def test_stage_parameters_refuse_a_latency_outside_half_a_period(latency):
+    with pytest.raises(BenchError):
+        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, latency)

@@ -6,7 +6,7 @@ from halfrail import svmodel
 # typical block figures at tt, and the divider's ratio at each code
 TYPICAL = {
     "cfly": 2.0e-10, "cout": 9.9e-9, "rout": 36.0, "qvin": 40e-12, "qvcore": 1.5e-12,
-    "iqvin": 2e-6, "iqvcore": 50e-6, "offset": 0.0, "hysteresis": 4e-3, "delay": 4.7e-9,
+    "iqvin": 2e-6, "iqvcore": 50e-6, "offset": 0.0, "hysteresis": 4e-3, "delay": 4.7e-9, "latency": 2.5e-9,
     "rdiv": 240e3, "ratios": [0.6 / (1.155 + 0.006 * code) for code in range(16)],
 }
 CORNER = {"temp": 25.0, "vdd": 3.3, "vcore": 1.2}
@@ -73,3 +73,11 @@ def test_missing_measurement_fails(folder, monkeypatch, tmp_path):
 ])
 def test_largest_error_by_magnitude_in_either_order(errors, worst):
     assert population.largest(errors) == worst
+
+
+def test_flying_capacitance_follows_the_unit_deck_above_the_floor():
+    from halfrail import modelbench
+    # 25 ns / (4 x 200 pF) is 31.25 Ohm, so 36 Ohm keeps the unit deck's value
+    assert modelbench.flying_capacitance(200e-12, 36.0) == 200e-12
+    # 28.18 Ohm is under the floor of 220 pF (28.41 Ohm): the model takes 25 ns / (4 x 28.18) x 1.001
+    assert modelbench.flying_capacitance(220e-12, 28.18) == pytest.approx(222.0e-12, rel=1e-3)

@@ -7,4 +7,4 @@ The short comparator deck of the model fit (benches/model_comparator.sp) first r
 The decision stage flips in a few hundred ps. A 10 ns step that spans the flip sends Newton far off, the same mechanism as in the converter decks (doc/notes/loop-convergence.md). The comparator bench runs its triangle at half the slope, so the flip fell at other times and that bench never stopped.
 
 ## Fix
-The triangle now spans vref plus and minus 10 mV (the trip points sit within about 5 mV of vref on every sample seen) and runs with a 200 ps ceiling on the step.
+The triangle now spans vref plus and minus 10 mV (the trip points sit within about 5 mV of vref on every sample seen) at 12 mV/us and runs with a 200 ps ceiling on the step. At that slope the comparator's 4 to 6 ns of delay moves each trip point by under 0.08 mV.
