@@ -6,8 +6,8 @@
 
 The stage is an ideal 2:1 series-parallel cell with one loop resistance R in either phase.
 
-- Phase 1 (gck high): i = (vin - vcf - vout) / R flows from vin through Cfly into vout, and Cfly dvcf/dt = i.
-- Phase 2 (gck low, and every skipped cycle): i = (vcf - vout) / R flows from Cfly into vout, and Cfly dvcf/dt = -i.
+- Phase 1 (for the high time of gck, from a latency after it rises): i = (vin - vcf - vout) / R flows from vin through Cfly into vout, and Cfly dvcf/dt = i.
+- Phase 2 (the rest of the period, and every skipped cycle): i = (vcf - vout) / R flows from Cfly into vout, and Cfly dvcf/dt = -i.
 - Output node: Cout dvout/dt = i - iload - vout / rdiv.
 - R is found from the output resistance with every cycle passed, Rout = T / (4 Cfly tanh(k / 2)) with k = T / (2 R Cfly). A rout at or under T / (4 Cfly) is an error.
 - The comparator raises pass once fb = ratio vout falls under vref + offset - hysteresis / 2 and drops it once fb rises over vref + offset + hysteresis / 2, each after the delay. It powers up with pass low.
@@ -29,6 +29,7 @@ Every parameter is a plusarg in SI units. One without a default must be given, a
 | vref | 0.6 | reference, V |
 | offset, hysteresis | | comparator offset and hysteresis at fb, V |
 | delay | | comparator delay, s |
+| latency | 0 | gck rising to the switches turning on (phase 1 start), s |
 | ratio, rdiv | | divider ratio fb / vout, and its total resistance, Ohm |
 | vstart | | vout and the parked Cfly voltage at time 0, V |
 | ten | | time at which en rises, s |
@@ -55,5 +56,5 @@ The load file holds lines of `time_s load_a`, the first at time 0 and the times 
 
 - The load is a current sink. A resistive load, such as the 240 Ohm of the start-up bench, can only be folded into rdiv, which loads vout and does not set fb.
 - The load changes in steps, so a load edge of 100 ns has to be written as a staircase.
-- Phase 1 starts at the clock edge. The clock-to-switch path and the dead time are not modelled, and a fitted delay only covers the comparator.
+- Phase 1 starts a fixed latency after gck rises and lasts the clock's high time. The dead time between the phases is not modelled.
 - A 10 us run at 10 ps takes about 8.5 s in Icarus 13 on one core.
