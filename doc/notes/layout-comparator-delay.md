@@ -59,3 +59,32 @@ Two more layouts were run through signoff/comparator.toml and the mismatch sampl
 Removing only the la to lb coupling (2.35 fF) from the extracted ss_hot netlist gave 5.27 ns, so that coupling costs about twice its share. The wider track spacing took it only to 1.91 fF, because most of it lies in the cross pair itself. Moving XM14 beside XM13 added about 1 fF to bd and bo.
 
 The delay still misses 5 ns at ss_hot by 0.88 ns. Tail current alone cannot close it within about 55 uA at tt. Every layout change we tried (halved decision loads, wider la and lb spacing, XMT3 and XMT2 current) together would reach about 5.3 ns, so the decision stage needs a smaller la swing or less capacitance in the cross pair itself. The hysteresis spread also has to shrink first, because the three samples move by up to 1.5 mV with layout changes that leave the devices alone (layout-comparator-samples.md).
+
+## Scaled decision stage (not kept)
+We scaled the decision stage by 1.5: XMT2 21 uA (pieces of 4, 5, 5, 3 and 4 fingers, the last two beside XMR1 and XMB), XM7 and XM8 4.5 um in two fingers, XM9 and XM10 1.8 um in two fingers, XM11 and XM12 3.54 um in four fingers (0.89 and 0.88 um). The buffer got 0.2 um XM13 and XM14, a 1.1 um XMT3 and a 1.2 um XM18. Extracted layout, signoff run of signoff/comparator.toml (DRC clean, LVS match, 5993 um2):
+
+| Corner | delay_5mv_ns | hysteresis_mv | current_ua |
+|---|---|---|---|
+| tt | 4.08 | 3.92 | 60.7 |
+| ss_hot | 5.32 | 4.57 | 51.7 |
+| ss_cold | 4.67 | 4.08 | 47.5 |
+| ff_cold | 3.27 | 3.62 | 80.7 |
+
+Startup was met at every corner (0.094 us at ss_cold at the first step of this series). la and lb carry 8.3 and 8.4 fF of wire, la to lb 1.94 fF. The mismatch samples and the noise run were not done, so the committed design stays.
+
+Intermediate steps on the same flow, ss_hot: the scaled stage with three- and six-finger loads gave 5.64 ns (la and lb 9.4 fF), and the two- and four-finger loads 5.51 ns (8.3 fF).
+
+A probe of the first step at ss_hot (pass edge) shows where the time goes. pa - pb reaches 20 mV in 1 ns, la then falls at about 68 mV/ns from 0.845 V and meets lb at 3.98 ns, bd meets bo at 5.12 ns and pass reaches mid-rail at 5.64 ns. Scratch runs on that extracted netlist:
+
+| Change | delay_5mv_ns at ss_hot |
+|---|---|
+| none | 5.64 |
+| every wire capacitor on la and lb removed | 4.55 |
+| every wire capacitor on bd and bo removed | 5.19 |
+| XM9 to XM12 at 0.2 um | 6.25 (hysteresis 5.15 mV) |
+| XM18 twice as wide | 5.57 |
+| XM13 and XM14 twice as wide | 5.66 |
+
+And on the two- and four-finger layout (5.51 ns): XM13 and XM14 at 0.2 um 5.43 ns, XM7 and XM8 1.3 times as wide 5.70 ns, 0.75 times 5.43 ns with 5.36 mV of hysteresis.
+
+Scaling gains only about 0.35 ns because the excess current that slews la is set by the preamplifier overdrive times the decision pair's gm, and both scale with the devices' own capacitance. Only the wire share improves. To reach 5 ns, la and lb must fall to about 4 fF of wire, or the preamplifier gain must rise so that the same 5 mV gives more slewing current.
