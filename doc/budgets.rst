@@ -22,6 +22,14 @@ sharing them, each on one thread), so a run's CPU time is somewhat less.
      - 2 us and 5 us
      - 14 min
      - 3
+   * - model (block runs, a 2 us transistor loop, the model at the loop's point and six loads)
+     - about 0.9 us of blocks and 2 us of loop
+     - about 6 min (signoff sim at tt and ss_hot)
+     - 4
+   * - population (comparator, divider and a short stage run a sample, nine model runs)
+     - short
+     - about 1 min wall, 1.8 CPU-min a sample (signoff sim, two samples)
+     - 40
    * - vcore_ramp_slow (vcore ramped in 10 us)
      - 10.5 us
      - about 30 min

@@ -57,7 +57,7 @@ repository show today; figures and the runs that made them are in the README.
      - A complementary self-biased buffer on 1.08 V at ss_cold leaves 40 mV of headroom
      - medium
      - Five-transistor self-biased buffer, three devices high
-     - fixed in the schematic; the drawn comparator misses 5 ns at ss_hot and ss_cold (D5)
+     - fixed in the schematic; the drawn comparator misses 5 ns at ss_hot after three recorded attempts (5.88 ns kept, D5)
      - comparator bench at ss_cold, comparator_startup
    * - R8
      - Start-up at ff_cold into an empty Cfly: vin at the cell dips 0.6 V and rings to 4.0 V
@@ -87,7 +87,7 @@ repository show today; figures and the runs that made them are in the README.
      - A trim at the corner's own core rail and temperature hides the drift between the trim point and use
      - medium
      - The trim run is always at 25 C, 3.3 V and vcore 1.2 V with the corner's process and the sample's mismatch; the code is then held at the corner's rail and temperature
-     - fixed in the regulation bench; the population bench comes with the model
+     - fixed in the regulation bench and in the population bench, which trims 40 model samples at 25 C, 3.3 V and 1.2 V and holds the code at the corner
      - regulation bench (trim_read at 25 C, 3.3 V, 1.2 V; loads at the corner)
 
 Review of the first landing
@@ -136,7 +136,7 @@ logs. The status column is from the runs named in the README.
      - The core cells carried no wire loads; comparator delay 4.74 ns and longest dead time 1.26 ns at the slow corners, against 5 and 1.5 ns
      - medium
      - Wire estimates on the core's inner nodes, then the drawn and extracted core in the loop
-     - open: the drawn comparator misses its 5 ns delay (6.24 ns at ss_hot); the extracted non-overlap gives 1.33 ns of longest dead time at ss_hot
+     - open: the drawn comparator misses its 5 ns delay after three recorded attempts (6.24, 5.88 and 5.32 ns at ss_hot; 5.88 ns kept, doc/notes/layout-comparator-delay.md); the extracted non-overlap gives 1.33 ns of longest dead time at ss_hot
      - comparator and phases benches, the stage bench with the extracted non-overlap and clock gate, the analog configurations of the drawn blocks
    * - D6
      - gate_edges loaded the non-overlap outputs with MIM capacitors

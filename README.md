@@ -1,6 +1,6 @@
 # halfrail
 
-halfrail is a 2:1 series-parallel switched-capacitor step-down converter on IHP SG13G2. It makes the 1.20 V predriver rail of an optical-link transceiver from the board's 3.3 V (2.97 to 3.63 V) at up to 5 mA, with no inductor, over -40 to 105 C. A comparator with hysteresis watches half of the output against a 0.6 V reference and passes or drops cycles of a 40 MHz clock (pulse skipping). The output is set once in production by a static 4-bit trim code. Control runs on a 1.08 to 1.32 V core rail. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice, and the core (comparator, divider, clock gate, non-overlap generator) is drawn from the kit's PCells and simulated from its extraction.
+halfrail is a 2:1 series-parallel switched-capacitor step-down converter on IHP SG13G2. It makes the 1.20 V predriver rail of an optical-link transceiver from the board's 3.3 V (2.97 to 3.63 V) at up to 5 mA, with no inductor, over -40 to 105 C. A comparator with hysteresis watches half of the output against a 0.6 V reference and passes or drops cycles of a 40 MHz clock (pulse skipping). The output is set once in production by a static 4-bit trim code. Control runs on a 1.08 to 1.32 V core rail. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice, and the core (comparator, divider, clock gate, non-overlap generator) is drawn from the kit's PCells and simulated from its extraction. A real-number SystemVerilog model of the skip loop (model/halfrail.sv), fitted from block simulations at each corner, serves the trim over a 40-sample mismatch population and the datasheet's curves (doc/datasheet.rst).
 
 ```
  vin ──┬──────────────────────┬───────────────────────────────────────┐
@@ -63,16 +63,29 @@ Every open row is listed in signoff/pending with its reason. The drawn comparato
 
 ![comparator layout](doc/layout_comparator.png)
 
+### Model and trim
+
+The model bench fits the loop model at each corner from its own block runs (a stage run into a held output for rout, the charge a pulse and the gck-to-switch latency, the comparator's trip points and delay, the idle converter's rail currents, the divider's ratio at every code, the one-unit capacitor deck), then runs one transistor loop and the model at 1 mA and code 8 and prints the difference of their means (model.vout_error_mv), and a load sweep at 3.3 V for the datasheet. The population bench trims each of 40 mismatch samples on the model: the sample's comparator, divider and stage are simulated, the model reads the output at 25 C, 3.3 V, vcore 1.2 V and 1 mA, halfrail/trim.py picks the code from that measurement file, and the code is held for 0.5 to 5 mA. The three transistor samples of the regulation bench use the same script. tests/test_population.py proves the trim on the model with offsets of +15 and -15 mV at fb (five codes each way) and with offsets that push the code past 0 and 15, which the script reports, and a garbled or missing measurement file fails.
+
+### Planted faults
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/shifter_hold_dropped.patch | a level shifter's hold nMOS left out | vin_alone (signoff/halfrail.toml) |
+| tests/faults/s2_tenth_width.patch | S2 written at a tenth of its width, which moves the model's rout | stage_rout at ss_hot (149 Ohm against 60) |
+| tests/faults/phase2_delay_bypassed.patch | the phase 2 NOR fed from p1 instead of its delayed copy, in schematic and layout | phase_dead_time on the drawn non-overlap (0.20 ns at ff_cold) |
+| tests/faults/reversed_tap_chain.patch | the divider's tap pieces drawn in reverse order | the divider's LVS |
+
 ## Set-up and use
 
 On a fresh machine with the kit in $PDK_ROOT (ihp-sg13g2), ngspice and signoff installed:
 
 ```
 make loop     # the whole converter at typical, 3.3 V, 1 mA, code 8; plots doc/loop_tt.png
-make test     # the tests of the project's own measurement and trim scripts
+make test     # the model's self-checking testbench in Icarus, then the tests of the Python code
 ```
 
-Both create a Python environment in build/venv (numpy, matplotlib, pytest) on first use. `make layout` draws the core into build/gds (KLayout with the kit's PCells), which every configuration that simulates the drawn core needs. `make signoff` runs every bench at every corner, and .ci/run runs the tests, the layout and `signoff run` on every configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst).
+Both create a Python environment in build/venv (numpy, matplotlib, pytest) on first use; `make test` also needs Icarus Verilog (iverilog, vvp), which .ci/run installs where it is missing. `make datasheet` writes the datasheet's table and curves from the last `signoff run` of signoff/halfrail.toml. `make layout` draws the core into build/gds (KLayout with the kit's PCells), which every configuration that simulates the drawn core needs. `make signoff` runs every bench at every corner, and .ci/run runs the tests, the layout and `signoff run` on every configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst).
 
 ![vout and the decision at typical](doc/loop_tt.png)
 
@@ -100,8 +113,9 @@ The project needs `signoff`, which judges every row of the specification on the 
 |---|---|
 | cells/ | one subcircuit a block; halfrail.sp connects them |
 | benches/ | ngspice decks, one a bench |
-| halfrail/ | measurements over whole pulse periods, the production trim, the regulation bench, plots |
+| halfrail/ | measurements over whole pulse periods, the production trim, the regulation, model and population benches, the model fit, the datasheet's tables and plots |
 | signoff/ | configuration, locked limits, pending list |
-| tests/ | tests of the Python code |
+| model/ | real-number model of the skip loop and its self-checking testbench (Icarus) |
+| tests/ | tests of the Python code; tests/faults/ holds the planted faults |
 | layout/ | core.py draws the comparator, divider, clock gate and non-overlap generator from the kit's PCells; cout_unit.py draws one output capacitor unit |
-| doc/ | design review, budgets, crossings, layout plots, notes on design failures |
+| doc/ | datasheet, design review, budgets, crossings, layout plots, notes on design failures |
