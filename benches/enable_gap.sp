@@ -27,9 +27,10 @@ iload vout 0 5m
 
 .ic v(vout)=1.19 v(xdut.xstage.ct)=1.19 v(xdut.xstage.cb)=0
 .options method=gear
-* a 50 ps ceiling on the step: a latch that flips inside a longer step sends
-* Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md)
-.tran 0.5n {tstop} 0 50p
+* a 70 ps ceiling on the step: a latch that flips inside a longer step sends
+* Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md);
+* 70 ps gave the loop's figures of 50 ps within 0.05 mV at every corner
+.tran 0.5n {tstop} 0 70p
 
 .control
 set wr_singlescale

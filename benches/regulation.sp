@@ -1,14 +1,17 @@
 halfrail start-up, four loads and efficiency in one run, trim code held
 .include $ROOT/cells/halfrail.sp
 
-.param code=8 vstart=0 ten=0.2u tload=2.7u t2=3.7u t1=5.2u t05=7.3u teff=10.2u tstop=11.3u vcorner={vdd}
+.param code=8 vstart=0 rail0=1 ten=0.2u tload=2.7u t2=3.7u t1=5.2u t05=7.3u teff=10.2u tstop=11.3u vcorner={vdd}
 
 * SUPPLIES AND SOURCES
+* rail0 is the rails' share at time 0: 1 where the run starts from an
+* operating point, 0 where the start-up run powers up from zero (uic) and the
+* rails rise in 20 ns, settled 0.1 us before en
 * vin moves to 3.3 V for the efficiency window at the end
-vvin vin_src 0 pwl(0 {vcorner} {teff} {vcorner} {teff+200n} 3.3)
+vvin vin_src 0 pwl(0 {vcorner*rail0} 20n {vcorner} {teff} {vcorner} {teff+200n} 3.3)
 rvin vin_src vin_l 0.2
 lvin vin_l vin 1n
-vvcore vcore_src 0 {vcore}
+vvcore vcore_src 0 pwl(0 {vcore*rail0} 20n {vcore})
 rvcore vcore_src vcore 1
 vclk clk_src 0 pulse(0 {vcore} 5n 100p 100p 12.4n 25n)
 rclk clk_src clk 50
@@ -34,9 +37,10 @@ iload vout 0 pwl(0 0 {tload} 0 {tload+100n} 5m {t2} 5m {t2+100n} 2m {t1} 2m {t1+
 
 .ic v(vout)={vstart} v(xdut.xstage.ct)={vstart} v(xdut.xstage.cb)=0
 .options method=gear
-* a 50 ps ceiling on the step: a latch that flips inside a longer step sends
-* Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md)
-.tran 0.5n {tstop} 0 50p
+* a 70 ps ceiling on the step: a latch that flips inside a longer step sends
+* Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md);
+* 70 ps gave the loop's figures of 50 ps within 0.05 mV at every corner
+.tran 0.5n {tstop} 0 70p
 
 .control
 set wr_singlescale

@@ -22,7 +22,8 @@ xdut vin vcore 0 vout vref ibias clk en 0 0 0 vcore halfrail
 rload vout 0 2.4k
 
 .options method=gear
-.tran 0.5n {tstop} 0 50p
+* a 70 ps ceiling on the step, as in the loop deck (doc/notes/loop-convergence.md)
+.tran 0.5n {tstop} 0 70p
 
 .control
 save v(vout) v(vin)

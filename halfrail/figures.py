@@ -1,7 +1,8 @@
 """Figures of the halfrail benches, read from the tables that the decks write.
 
-Every mean, ripple and efficiency is taken over whole pulse periods, from one
-rising edge of the gated clock to a later one.
+Every mean, ripple and efficiency is taken over whole pulse periods: from the
+first rising edge of the gated clock in one burst to the first of a later
+burst, or from edge to edge where every cycle is passed.
 """
 
 import argparse
@@ -14,13 +15,25 @@ from halfrail import waves
 from halfrail.waves import MeasureError
 
 BAND = (1.176, 1.224)
+CLOCK_PERIOD_S = 25e-9
 RUNNING_MEAN_S = 0.5e-6
 
 
-def pulse_window(table, start, stop, level):
+def pulse_window(table, start, stop, level, period=CLOCK_PERIOD_S):
+    """First and last window edge inside [start, stop], and the count of all pulse edges.
+
+    Where the loop skips, pulses come in bursts of one, two or three, and the
+    window runs from the first pulse of one burst to the first of a later one,
+    where the comparator has made the same decision and vout stands at the same
+    point of its cycle. Where every cycle inside the window is passed, every
+    edge is such a point.
+    """
     time = waves.column(table, "time")
     edges = waves.rising_edges(time, waves.column(table, "v(xdut.gck)"), level)
-    return waves.whole_periods(edges, start, stop), len(edges)
+    inside = [edge for edge in edges if start <= edge <= stop]
+    skipping = any(later - earlier > 1.5 * period for earlier, later in zip(inside, inside[1:]))
+    marks = refresh_starts(edges, 1.5 * period) if skipping else edges
+    return waves.whole_periods(marks, start, stop), len(edges)
 
 
 def regulation(table, start, stop, level):
@@ -63,13 +76,25 @@ def output_capacitance(table, start, stop, level, load_a, quiet=30e-9, guard=5e-
     return {"cvout_nf": 1e9 * float(np.median(readings))}
 
 
-def efficiency(table, start, stop, level, load_a):
-    """Output power over the power drawn from vin and vcore, in percent."""
+def efficiency(table, start, stop, level, load_a, cout_f=None):
+    """Output power over the power drawn from vin and vcore, in percent.
+
+    The first pulse of a burst waits for a clock edge, so vout at the two ends
+    of the window differs by up to the droop of one clock period (13 mV at
+    5 mA). Where cout_f is given, the energy that the output capacitance gains
+    over the window counts as delivered, which takes that difference out.
+    """
     (first, last), _ = pulse_window(table, start, stop, level)
     if load_a <= 0:
         raise MeasureError("efficiency needs a positive load")
     time = waves.column(table, "time")
-    power_out = waves.mean(time, waves.column(table, "v(vout)") * load_a, first, last)
+    vout = waves.column(table, "v(vout)")
+    power_out = waves.mean(time, vout * load_a, first, last)
+    if cout_f is not None:
+        if cout_f <= 0:
+            raise MeasureError("the output capacitance must be positive")
+        ends = np.interp([first, last], time, vout)
+        power_out += 0.5 * cout_f * (ends[1] ** 2 - ends[0] ** 2) / (last - first)
     power_in = 0.0
     for rail, source in (("v(vin)", "i(vvin)"), ("v(vcore)", "i(vvcore)")):
         # a source delivering power carries negative current in ngspice

@@ -81,7 +81,8 @@ def model_point(folder, params, load, name, start=None, stop=None, vstart=trim.T
     run = dict(params, vstart=vstart, ten=1e-9, tstop=stop)
     table = svmodel.simulate(folder, run, [(0.0, load)], name)
     result = figures.regulation(table, start, stop, GCK_LEVEL)
-    result.update(figures.efficiency(table, start, stop, GCK_LEVEL, load))
+    # the model's Cout is known, so the energy it gains across the window counts as delivered
+    result.update(figures.efficiency(table, start, stop, GCK_LEVEL, load, cout_f=params["cout"]))
     return result
 
 

@@ -18,6 +18,8 @@ TRIM_STOP_S = 2.0e-6
 TRIM_WINDOW = (0.4e-6, TRIM_STOP_S)
 EFFICIENCY_VIN = 3.3
 EFFICIENCY_LOAD_A = 5e-3
+DROOP_LOAD_A = 0.5e-3
+DIVIDER_A = 5e-6
 GCK_LEVEL = 0.5
 
 # SCHEDULE
@@ -62,6 +64,20 @@ def schedule(startup, efficiency_run):
     return params, windows, efficiency_window
 
 
+def power_up_from_zero(text):
+    """The start-up run's deck, powered up from zero with no operating point.
+
+    At ss_cold the operating point of the whole converter with every node at
+    rest failed in gmin and source stepping, and the transient fallback leaves
+    latches where it puts them (doc/notes/regulation-ss-cold-operating-point.md).
+    Started with uic, every node starts at 0 V and the rails rise in 20 ns.
+    """
+    line = ".tran 0.5n {tstop} 0 70p"
+    if text.count(line + "\n") != 1:
+        raise BenchError(f"regulation deck: expected one line '{line}'")
+    return text.replace(line + "\n", line + " uic\n")
+
+
 def label(load):
     return f"{load * 1e3:g}ma".replace(".", "p")
 
@@ -95,7 +111,11 @@ def run(environment, folder):
     if sample:
         guess = trim.TARGET_V + trim.STEP_V * (code - trim.CENTRE_CODE) - 0.01
         params["vstart"] = f"{guess:.4f}"
+    else:
+        params["rail0"] = 0
     text = deck(ROOT / "benches" / "regulation.sp", models, netlist, corner, params)
+    if not sample:
+        text = power_up_from_zero(text)
     table = simulate("corner", text, folder, "regulation.txt")
 
     # LOADS
@@ -113,10 +133,17 @@ def run(environment, folder):
         return out
 
     # EFFICIENCY
+    # the capacitance on vout, from its droop between the sparse pulses at
+    # 0.5 mA (the sink plus the divider's 5 uA), counts the energy that it
+    # gains or gives up across the efficiency window
+    light = next((start, stop) for load, start, stop in windows if load == DROOP_LOAD_A)
+    cvout = figures.output_capacitance(table, *light, GCK_LEVEL, DROOP_LOAD_A + DIVIDER_A)["cvout_nf"]
+    out["cvout_nf"] = cvout
     if efficiency_window is None:
         efficiency_window = next((start, stop) for load, start, stop in windows
                                  if load == EFFICIENCY_LOAD_A)
-    out.update(figures.efficiency(table, *efficiency_window, GCK_LEVEL, EFFICIENCY_LOAD_A))
+    out.update(figures.efficiency(table, *efficiency_window, GCK_LEVEL, EFFICIENCY_LOAD_A,
+                                  cout_f=1e-9 * cvout))
 
     # START-UP
     # 240 Ohm at 1.2 V is 5 mA, so the running mean may be followed through the 5 mA window

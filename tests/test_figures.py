@@ -23,6 +23,47 @@ def test_regulation_known_triangle():
     assert result["ripple_mv"] == pytest.approx(40.0, rel=1e-3)
 
 
+def burst_table(burst=2, period=125e-9, load=5e-3):
+    """Bursts of pulses 25 ns apart every period; vout a sine of that period about 1.2 V."""
+    time = np.linspace(0, 1e-6, 200001)
+    phase = time % period
+    vout = 1.2 + 0.02 * np.sin(2 * np.pi * phase / period)
+    gck = np.zeros_like(time)
+    for pulse in range(burst):
+        gck[(phase >= pulse * 25e-9) & (phase < pulse * 25e-9 + 12.4e-9)] = 1.2
+    ones = np.ones_like(time)
+    return {"time": time, "v(vout)": vout, "v(xdut.gck)": gck,
+            "v(vin)": 3.3 * ones, "i(vvin)": -2e-3 * ones,
+            "v(vcore)": 1.2 * ones, "i(vvcore)": -0.1e-3 * ones}
+
+
+def test_regulation_window_runs_from_burst_to_burst():
+    # the window opens between the two pulses of the burst at 0.25 us and closes
+    # after the first pulse at 0.875 us: edge to edge it would hold 4.8 periods
+    table = burst_table()
+    assert figures.pulse_window(table, 0.26e-6, 0.89e-6, 0.6)[0] == pytest.approx((0.375e-6, 0.875e-6), abs=1e-10)
+    result = figures.regulation(table, 0.26e-6, 0.89e-6, 0.6)
+    assert result["vout_v"] == pytest.approx(1.2, abs=1e-6)
+    assert result["ripple_mv"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_efficiency_window_runs_from_burst_to_burst():
+    result = figures.efficiency(burst_table(), 0.26e-6, 0.89e-6, 0.6, 5e-3)
+    assert result["efficiency_pct"] == pytest.approx(100 * 6.0 / 6.72, rel=1e-5)
+
+
+def test_every_cycle_passed_uses_every_edge():
+    # pulses every 25 ns with no gap: each edge is a window edge
+    table = burst_table(burst=1, period=25e-9)
+    assert figures.pulse_window(table, 0.26e-6, 0.89e-6, 0.6)[0] == pytest.approx((0.275e-6, 0.875e-6), abs=1e-10)
+    assert figures.regulation(table, 0.26e-6, 0.89e-6, 0.6)["vout_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_regulation_window_needs_two_bursts():
+    with pytest.raises(MeasureError):
+        figures.regulation(burst_table(), 0.26e-6, 0.45e-6, 0.6)
+
+
 def test_regulation_needs_two_pulses():
     with pytest.raises(MeasureError):
         figures.regulation(loop_table(), 0.1e-6, 0.15e-6, 0.6)
@@ -32,6 +73,35 @@ def test_efficiency_known_powers():
     # 1.2 V x 5 mA out, 3.3 V x 2 mA + 1.2 V x 0.1 mA in
     result = figures.efficiency(loop_table(), 0.1e-6, 0.95e-6, 0.6, 5e-3)
     assert result["efficiency_pct"] == pytest.approx(100 * 6.0 / 6.72, rel=1e-4)
+
+
+def drifting_table():
+    """vout rising linearly from 1.19 to 1.21 V over 1 us, one pulse each 100 ns."""
+    table = loop_table()
+    table["v(vout)"] = 1.19 + 0.02 * table["time"] / 1e-6
+    return table
+
+
+def test_efficiency_counts_the_energy_cout_gains():
+    # pulse edges at 0.2 and 0.9 us bound the window: vout 1.194 and 1.208 V, mean 1.201 V;
+    # 10 nF gains 0.5 * 10n * (1.208^2 - 1.194^2) over 0.7 us
+    table = drifting_table()
+    assert figures.pulse_window(table, 0.15e-6, 0.95e-6, 0.6)[0] == pytest.approx((0.2e-6, 0.9e-6), abs=1e-11)
+    plain = figures.efficiency(table, 0.15e-6, 0.95e-6, 0.6, 5e-3)["efficiency_pct"]
+    assert plain == pytest.approx(100 * 1.201 * 5e-3 / 6.72e-3, rel=1e-4)
+    gained = 0.5 * 10e-9 * (1.208 ** 2 - 1.194 ** 2) / 0.7e-6
+    corrected = figures.efficiency(table, 0.15e-6, 0.95e-6, 0.6, 5e-3, cout_f=10e-9)["efficiency_pct"]
+    assert corrected == pytest.approx(100 * (1.201 * 5e-3 + gained) / 6.72e-3, rel=1e-4)
+    # falling vout: the energy that Cout gives up is taken off
+    table["v(vout)"] = 2.4 - table["v(vout)"]
+    falling = figures.efficiency(table, 0.15e-6, 0.95e-6, 0.6, 5e-3, cout_f=10e-9)["efficiency_pct"]
+    assert falling == pytest.approx(100 * (1.199 * 5e-3 - 0.5 * 10e-9 * (1.206 ** 2 - 1.192 ** 2) / 0.7e-6) / 6.72e-3,
+                                    rel=1e-4)
+
+
+def test_efficiency_refuses_a_negative_capacitance():
+    with pytest.raises(MeasureError):
+        figures.efficiency(drifting_table(), 0.1e-6, 0.95e-6, 0.6, 5e-3, cout_f=-10e-9)
 
 
 def test_efficiency_refuses_sign_swap():

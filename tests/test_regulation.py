@@ -76,3 +76,17 @@ def test_main_refuses_to_run_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert regulation.main() == 2
     assert "missing" in capsys.readouterr().err
+
+
+def test_power_up_from_zero_marks_the_start_up_run_uic():
+    text = regulation.deck(regulation.ROOT / "benches" / "regulation.sp", [".lib x.lib tt"], "/run/cells.spice",
+                           {"temp": 25.0, "vdd": 3.3, "vcore": 1.2}, {"rail0": 0})
+    started = regulation.power_up_from_zero(text)
+    assert ".tran 0.5n {tstop} 0 70p uic" in started.splitlines()
+    assert started.count("uic") == text.count("uic") + 1
+    assert any(line.startswith(".param") and "rail0=0" in line for line in started.splitlines())
+
+
+def test_power_up_from_zero_needs_the_tran_line():
+    with pytest.raises(BenchError):
+        regulation.power_up_from_zero("title\n.tran 0.5n 3u\n.end\n")
