@@ -1,11 +1,15 @@
 CPU budgets
 ===========
 
-Every whole-converter and stage deck runs with a 50 ps ceiling on the time
-step (doc/notes/loop-convergence.md), which costs about 1.5 to 3 times the CPU
-of an uncapped run. The figures below are wall times of single runs read from
-the run folders of the CI run on a clean clone (8 cores, about ten ngspice runs
-sharing them, each on one thread), so a run's CPU time is somewhat less.
+The whole-converter decks whose figures are means, ripples, peaks and recovery
+times (loop, regulation, load step, enable gap, vin alone) run with a 70 ps
+ceiling on the time step; the stage, gate-edge, core-rail ramp, input and
+no-load decks and the model's block decks keep 50 ps
+(doc/notes/loop-convergence.md). The figures below are wall times of single
+runs in the CI run of cc42177 on a clean clone (8 cores, eight ngspice runs
+sharing them, each on one thread), read from the run folders' file times, so a
+run's CPU time is somewhat less. A 35 ps check run of the 10 us ramp (plain
+ngspice, outside signoff) shared the machine for the first 18 minutes of it.
 
 .. list-table::
    :header-rows: 1
@@ -14,84 +18,85 @@ sharing them, each on one thread), so a run's CPU time is somewhat less.
      - Simulated
      - Wall time a run
      - Runs in CI
-   * - regulation, corner (trim read, then start-up, four loads and efficiency in one run)
+     - Sum
+   * - regulation, corner (trim read, then power-up from zero, start-up, four loads and efficiency in one run)
      - 2 us and 8 to 9 us
-     - 21 to 28 min
+     - 18 to 22 min
      - 4
+     - 81 min
    * - regulation, mismatch sample (trim read and the four loads only)
      - 2 us and 5 us
-     - 14 min
+     - 13 min
      - 3
-   * - model (block runs, a 2 us transistor loop, the model at the loop's point and six loads)
-     - about 0.9 us of blocks and 2 us of loop
-     - about 6 min (signoff sim at tt and ss_hot)
-     - 4
+     - 39 min
    * - population (comparator, divider and a short stage run a sample, nine model runs)
      - short
-     - about 1 min wall, 1.8 CPU-min a sample (signoff sim, two samples)
+     - 1.2 to 1.6 min
      - 40
-   * - vcore_ramp_slow (vcore ramped in 10 us)
+     - 52 min
+   * - vcore_ramp_slow (vcore ramped in 10 us, ff_cold and ss_cold)
      - 10.5 us
-     - about 30 min
-     - 4
+     - 21 min
+     - 2
+     - 42 min
    * - enable_gap (en low for 1 us under 5 mA)
      - 3.2 us
-     - 11 to 13 min
+     - 6 to 8 min
      - 4
+     - 28 min
+   * - model (block runs, a 2 us transistor loop, the model at the loop's point and six loads)
+     - about 0.9 us of blocks and 2 us of loop
+     - 5 min
+     - 4
+     - 20 min
    * - loop (1 mA, code 8)
      - 3 us
-     - 7 to 9 min
-     - 4
-   * - vcore_ramp (vcore ramped in 100 ns)
-     - 2.5 us
-     - 7 min
-     - 4
-   * - noload (one refresh and an idle window, 3.63 V)
-     - 3 us
-     - 6 min
-     - 1
-   * - loadstep (0.5 to 5 mA)
-     - 2 us
      - 4 to 5 min
      - 4
+     - 18 min
    * - vin_alone (1 us ramp and 100 ns ramp)
      - 2 us and 1 us
-     - 2.5 to 4.6 min
+     - 1.3 to 2.4 min
      - 8
-   * - input_transient and input_short (ff_cold)
-     - 1.1 us and 0.6 us
-     - 4.7 and 3.0 min
+     - 14 min
+   * - loadstep (0.5 to 5 mA)
+     - 2 us
+     - 3 min
+     - 4
+     - 12 min
+   * - comparator (four corners' and three samples' trip points and delay)
+     - short
+     - 1.5 to 1.9 min
+     - 7
+     - 12 min
+   * - vcore_ramp (vcore ramped in 100 ns, ff_cold and ss_cold)
+     - 2.5 us
+     - 5 min
      - 2
-   * - stage (every cycle passed)
-     - 1.5 us
-     - 2.5 to 3 min
-     - 4
-   * - gate_edges, comparator, comparator_startup, phases, divider, units, comparator_noise
+     - 10 min
+   * - gate_edges, stage, noload, input_transient, input_short
+     - short to 3 us
+     - 1.4 to 5.4 min
+     - 4, 4, 1, 1, 1
+     - 26 min
+   * - phases, divider, comparator_startup, comparator_noise, units
      - short
-     - under 3 min each
-     - 4 each, comparator also 3 samples
-   * - fault shifter_hold_dropped (vin_alone again at every corner)
-     - 2 us and 1 us
-     - 4 min
-     - 8
-   * - analog configurations of the drawn core (DRC, LVS, extraction, one to three rows)
-     - short
-     - 2 to 4 min each
-     - 4
+     - under 0.5 min
+     - 4 each
+     - 3 min
 
-The first CI run of this layout took 4155 s (69 minutes) against the 45 minutes
-aimed at, and its two 10 us core-rail ramps at tt and ss_cold hit signoff's
-30-minute time-out; that bench now has an hour. The second, with longer load
-windows, took 3804 s (63 minutes). The long poles are the
-regulation corners and the 10 us ramp, each a single run of 20 to 30 minutes,
-so the wall time is about the sum of the regulation and ramp runs spread over
-8 cores. On a 2-core machine the same run would take about three to four
-hours, past the 120-minute limit.
+The spec check of signoff/halfrail.toml summed 357 minutes of runs and took
+2947 s (49 minutes) on 8 cores; its two faults (the stage at the four corners
+with S2 at a tenth, vin_alone at the four corners without a shifter's hold)
+took 171 s, the tests 2 minutes and the four drawn-block configurations about
+5 minutes. The whole CI run took 3613 s (60 minutes) against the 45 minutes
+aimed at. The earlier CI runs took 4155 s, 3804 s and 4602 s.
 
-We cut the regulation bench from about 20 us of simulated time a corner (trim
-read, trim check, four separate load runs, efficiency and a 4 us start-up) to
-about 11 us: start-up, loads and efficiency share one run, the trim check run is
-gone, the mismatch samples run only the trim read and the loads that their rows
-read, and each load window is 2.5 pulse periods at ff_cold. The load step and
-the enable gap start their event after one pulse period and stop once their
-figure is read.
+What changed since the 4602 s run: the core-rail ramps run at ff_cold and
+ss_cold only, which design review R2 names (two 10.5 us runs of about 21 minutes
+fewer), and the 70 ps ceiling, which took 20 to 23 % off each loop run. What is
+left: the regulation bench is a third of the CPU, and the 10 us ramp starts
+late in signoff's order and ends the run. Under 45 minutes needs about 90 more
+minutes of runs off the sum, for example by a regulation corner run without the
+0.5 mA window at the corners where it does not bind; that has not been done. On
+a 2-core machine the same run would take about three hours.

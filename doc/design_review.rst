@@ -75,7 +75,7 @@ repository show today; figures and the runs that made them are in the README.
      - CI time: regulation, population, model and faults exceed 30 minutes on 8 cores
      - medium
      - A CPU budget a bench, corrected from timed runs
-     - open: 69 min in CI on 8 cores (D7)
+     - open: 60 min in CI on 8 cores (CI run of cc42177, D7)
      - timed signoff run, doc/budgets.rst
    * - C1
      - The phase-2 current returns through S4, so the bottom plate sits at -I R(S4) on every pulse, and at start-up Cfly holds nearly all of vin
@@ -117,8 +117,8 @@ logs. The status column is from the runs named in the README.
    * - D2
      - About a third of the whole-converter runs stopped with 'timestep too small': a latch flipping inside a long step sends Newton to kilovolts and the PSP models to NaN
      - high
-     - A 50 ps maximum step in every whole-converter and stage deck, no repeat in the regulation bench, options that did not help removed; itl1=1000 kept, because without it the operating point at ss, 25 C failed (doc/notes/loop-convergence.md)
-     - fixed: no run of the CI run stopped in the solver; one mismatch sample lost its .ic to a failed operating point, which rshunt cures and the benches now refuse (doc/notes/operating-point-fallback.md)
+     - A 50 ps maximum step in every whole-converter and stage deck, no repeat in the regulation bench, options that did not help removed; itl1=1000 kept, because without it the operating point at ss, 25 C failed (doc/notes/loop-convergence.md). Later 70 ps in the loop, regulation, load-step, enable-gap and vin-alone decks, where it gave the figures of 50 ps; the core-rail ramps keep 50 ps, where 70 ps did not
+     - fixed: no run of the CI run stopped in the solver; one mismatch sample lost its .ic to a failed operating point, which rshunt cures and the benches now refuse (doc/notes/operating-point-fallback.md); the regulation start-up at ss_cold failed its operating point in the CI run of 17da348 and now powers up from zero with uic, with no operating point (doc/notes/regulation-ss-cold-operating-point.md)
      - every whole-converter run at four corners and three samples in the CI run
    * - D3
      - The 40 um start-up segment of S3 carried at most 3.7 mA into 0.90 V at ss_hot, so start-up into 240 Ohm stalled and en low under 5 mA trapped vout near 0.73 V
@@ -148,5 +148,5 @@ logs. The status column is from the runs named in the README.
      - CI took 46 minutes on 8 cores and the regulation bench 25 to 35 minutes a corner
      - medium
      - Start-up, four loads and efficiency in one run a corner; mismatch samples run only the trim and the loads; shorter load windows, enable gap and load step; the trim check run dropped
-     - open: CI took 63 min on 8 cores against 45 (doc/budgets.rst)
+     - open: CI took 60 min on 8 cores against 45 (CI run of cc42177, doc/budgets.rst), after the core-rail ramps moved to the two corners that R2 names and the loop decks to a 70 ps ceiling
      - doc/budgets.rst from the CI log

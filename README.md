@@ -21,43 +21,44 @@ The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.65 pF i
 
 ## Results
 
-Every figure below is from the CI run of commit 2b4f8c5 on a clean clone (`signoff run` on every configuration, 8 cores, 63 minutes, verdict SIGNOFF OPEN), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads.
+Every transistor figure below is from the CI run of commit cc42177 on a clean clone (.ci/run: the tests, then `signoff run` on every configuration, 8 cores, 3613 s; clock_gate, divider and nonoverlap SIGNOFF PASS, comparator and halfrail SIGNOFF OPEN with only the comparator delay failing), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
 
-| Row | Limit | Result, worst first | Status |
-|---|---|---|---|
-| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1951 V (ss_cold, 5 mA) to 1.2113 V (ff_cold, 0.5 mA) | met |
-| Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1899 V (sample 1, 5 mA) to 1.2074 V | met |
-| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | 53.4 mV (tt, 5 mA), 51.5 mV (ff_cold) | met, goal missed |
-| Efficiency, 3.3 V, 5 mA | at least 55 % (goal 65 % at tt) | 56.8 % (ss_hot), 61.2 % at tt | met, goal missed |
-| No-load current, 3.63 V, tt | at most 80 uA | 60.3 uA | met |
-| Undershoot, 0.5 to 5 mA step | at most 100 mV | 37.5 mV (ff_cold) | met |
-| Start-up into 240 Ohm | within 5 us, at most 1.30 V | 1.14 us (ss_hot), peak 1.248 V (ff_cold) | met |
-| Stage output resistance, ss_hot | at most 60 Ohm | 41.2 Ohm | met |
-| Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.2109 (ss_hot) to 1.2208 V (ff_cold) | met |
-| Comparator start-up | at most 1 us | 0.09 us | met |
-| Model agreement, trim population | 10 mV, 24 mV | model and population not built | open |
-| Comparator delay, 5 mV beyond the trip (own) | at most 5 ns | 6.24 ns (ss_hot), 5.33 ns (ss_cold), 4.70 ns at tt, extracted | open |
-| Comparator delay, three samples (own) | at most 5 ns | 4.73 to 4.83 ns, extracted | met |
-| Comparator hysteresis at fb (own, also three samples) | 3 to 6 mV | 3.69 (ff_cold) to 4.57 mV (ss_hot), samples 3.88 to 4.33 mV, extracted | met |
-| Comparator noise at fb, estimate from .noise (own) | at most 0.3 mV rms | 0.282 mV (ss_hot), extracted | met |
-| Output capacitance, unit deck (own) | at least 9.0 nF | 9.16 nF (ss_hot) | met |
-| Capacitance on vout from the droop in the loop (own) | at least 9.2 nF | 9.36 nF (ss_hot) | met |
-| Input decoupling, unit deck (own) | at least 3.0 nF | 3.21 nF (ss_hot) | met |
-| Recovery after en low for 1 us at 5 mA (own) | at most 5 us | 1.07 us (ss_hot), vout dips to 0.63 V | met |
-| Dead time at the switch gates (own) | 0.3 to 1.5 ns | 0.44 (ff_cold) to 1.33 ns (ss_hot) | met |
-| Bottom plate, every cycle passed and at start-up (own) | at least -0.3 V | -0.159 V (ss_cold, start-up) | met |
-| vcore ramped in 100 ns and in 10 us, en tied to vcore (own) | at most 1.30 V | 1.247 V (ff_cold, 100 ns), 1.246 V (ff_cold and tt, 10 us) | met |
-| vin alone, ramped in 1 us and in 100 ns, vcore at 0 V (own) | at most 0.1 V | 3 uV | met |
-| Input transient at ff_cold, start-up and shorted output (own) | at most 3.99 V | 3.69 V at the cell, 3.83 V across an hv device | met |
+| Row | Limit | Result, worst first | Margin | Status |
+|---|---|---|---|---|
+| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1952 V (ss_hot, 5 mA) to 1.2109 V (ff_cold, 0.5 mA), extracted core | 19.2 and 13.1 mV | met |
+| Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1920 V (sample 2) to 1.2064 V (sample 1), extracted core | 16.0 and 17.6 mV | met |
+| Error after trim, 40 samples at tt | at most 24 mV | 6.0 to 14.9 mV (sample 18), 8.1 mV low on average; 6.1 to 24.1 mV before trim; codes 5 to 8, none clipped; model | 9.1 mV | met |
+| Model against transistors, 1 mA, code 8 | at most 10 mV | 7.39 mV (ss_cold), 2.12 tt, 1.97 ss_hot, 1.18 ff_cold; model and extracted core | 2.6 mV | met |
+| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | 53.4 mV (tt, 5 mA), 51.6 mV (ff_cold), extracted core | 46.6 mV | met, goal missed |
+| Efficiency, 3.3 V, 5 mA, both rails | at least 55 % (goal 65 % at tt) | 62.7 % (ss_hot) to 63.7 %, 63.7 % at tt, extracted core | 7.7 points | met, goal missed |
+| No-load current, 3.63 V, tt | at most 80 uA | 62.9 uA, extracted core | 17.1 uA | met |
+| Undershoot, 0.5 to 5 mA step | at most 100 mV | 37.5 mV (ff_cold), extracted core | 62.5 mV | met |
+| Start-up into 240 Ohm | within 5 us, at most 1.30 V | 1.14 us (ss_hot), peak 1.227 V (ff_cold), extracted core | 3.86 us, 73 mV | met |
+| Stage output resistance, ss_hot | at most 60 Ohm | 41.2 Ohm, schematic stage with the extracted non-overlap and clock gate | 18.8 Ohm | met |
+| Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.2107 (ss_hot) to 1.2209 V (ff_cold), extracted core | 24.1 mV | met |
+| Comparator start-up | at most 1 us | 0.095 us (ss_cold), extracted | 0.9 us | met |
+| Comparator delay, 5 mV beyond the trip (own) | at most 5 ns | 5.88 ns (ss_hot), 4.94 ns ss_cold, 4.50 ns tt, 3.66 ns ff_cold, extracted | -0.88 ns | open, three attempts |
+| Comparator delay, three samples (own) | at most 5 ns | 4.43 to 4.82 ns, extracted | 0.18 ns | met |
+| Comparator hysteresis at fb (own, also three samples) | 3 to 6 mV | 3.78 (ff_cold) to 4.71 mV (ss_hot), samples 3.87 to 5.47 mV, extracted | 0.53 mV (sample 1) | met |
+| Comparator noise at fb, estimate from .noise (own) | at most 0.3 mV rms | 0.295 mV (ss_hot), extracted | 0.005 mV | met (estimate) |
+| Output capacitance, unit deck (own) | at least 9.0 nF | 9.16 nF (ss_hot) | 0.16 nF | met |
+| Capacitance on vout from the droop in the loop (own) | at least 9.2 nF | 9.36 nF (ss_hot), extracted core | 0.16 nF | met |
+| Input decoupling, unit deck (own) | at least 3.0 nF | 3.21 nF (ss_hot) | 0.21 nF | met |
+| Recovery after en low for 1 us at 5 mA (own) | at most 5 us | 1.07 us (ss_hot), extracted core | 3.9 us | met |
+| Dead time at the switch gates (own) | 0.3 to 1.5 ns | 0.44 (ff_cold) to 1.33 ns (ss_hot) | 0.14 and 0.17 ns | met |
+| Bottom plate, every cycle passed and at start-up (own) | at least -0.3 V | -0.159 V (ss_cold, start-up) | 0.14 V | met |
+| vcore ramped in 100 ns and in 10 us, en tied to vcore, ff_cold and ss_cold (own) | at most 1.30 V | 1.247 V (ff_cold, 100 ns), 1.246 V (ff_cold, 10 us), extracted core | 53 mV | met |
+| vin alone, ramped in 1 us and in 100 ns, vcore at 0 V (own) | at most 0.1 V | 2.6 uV | 0.1 V | met |
+| Input transient at ff_cold, start-up and shorted output (own) | at most 3.99 V | 3.69 V at the cell, 3.83 V across an hv device | 0.16 V | met |
 
-Every open row is listed in signoff/pending with its reason. The drawn comparator is the first attempt on its layout: its extracted wire (about 14.5 fF on the preamplifier outputs and 9.4 fF on the decision nodes) slows the decision stage at the slow corners (doc/notes/layout-comparator-delay.md). doc/crossings.rst has the crossings of the specification's ranges, where the same delay also misses with ff devices hot on the low rails.
+Every open row is listed in signoff/pending with its reason. The drawn comparator misses its 5 ns delay at ss_hot after three recorded attempts on its layout: its extracted wire slows the decision stage at the slow corners (doc/notes/layout-comparator-delay.md). doc/crossings.rst has the crossings of the specification's ranges, where the same delay also misses with ff devices hot on the low rails. The efficiency counts the energy that the output capacitor gains or gives up across its window (doc/notes/efficiency-window.md); the CI run of 2b4f8c5 read 56.8 % at ss_hot, on a window whose ends were not at the same point of the pulse pattern. The 40-sample population also shows the comparator's hysteresis spread: its fitted hysteresis ran from 2.81 to 6.21 mV, one sample under 3 mV and one over 6 mV, which the three-sample rows do not see (comparator_hysteresis_spread in signoff/pending).
 
 ### Drawn core
 
 | Block | Area | Checks |
 |---|---|---|
 | divider | 16443 um2 | DRC clean, LVS match, divider_step and divider_flat met on extraction, layout fault caught |
-| comparator | 4778 um2 | DRC clean, LVS match, hysteresis and start-up met on extraction, delay open |
+| comparator | 4892 um2 | DRC clean, LVS match, hysteresis and start-up met on extraction, delay open |
 | clock_gate | 988 um2 | DRC clean, LVS match, no runt and full phase met on extraction |
 | nonoverlap | 786 um2 | DRC clean, LVS match, dead time met on extraction |
 
@@ -67,11 +68,13 @@ Every open row is listed in signoff/pending with its reason. The drawn comparato
 
 The model bench fits the loop model at each corner from its own block runs (a stage run into a held output for rout, the charge a pulse and the gck-to-switch latency, the comparator's trip points and delay, the idle converter's rail currents, the divider's ratio at every code, the one-unit capacitor deck), then runs one transistor loop and the model at 1 mA and code 8 and prints the difference of their means (model.vout_error_mv), and a load sweep at 3.3 V for the datasheet. The population bench trims each of 40 mismatch samples on the model: the sample's comparator, divider and stage are simulated, the model reads the output at 25 C, 3.3 V, vcore 1.2 V and 1 mA, halfrail/trim.py picks the code from that measurement file, and the code is held for 0.5 to 5 mA. The three transistor samples of the regulation bench use the same script. tests/test_population.py proves the trim on the model with offsets of +15 and -15 mV at fb (five codes each way) and with offsets that push the code past 0 and 15, which the script reports, and a garbled or missing measurement file fails.
 
+In the CI run of cc42177 the model agreed with the transistor loop within 1.18 to 7.39 mV (worst at ss_cold), and the population's error after trim, the largest over 0.5 to 5 mA at tt, ran from 6.0 to 14.9 mV against 6.1 to 24.1 mV before (codes 5 to 8). Most of what is left after trim is the load regulation from 0.5 to 5 mA, not the trim step. The datasheet's curves are drawn from the same run (`make datasheet`).
+
 ### Planted faults
 
-| Patch | Slip | Caught by |
+| Patch | Slip | Caught by (CI run of cc42177) |
 |---|---|---|
-| tests/faults/shifter_hold_dropped.patch | a level shifter's hold nMOS left out | vin_alone (signoff/halfrail.toml) |
+| tests/faults/shifter_hold_dropped.patch | a level shifter's hold nMOS left out | vin_alone (signoff/halfrail.toml): 0.102 to 0.139 V against 0.1 V, every corner |
 | tests/faults/s2_tenth_width.patch | S2 written at a tenth of its width, which moves the model's rout | stage_rout at ss_hot (149 Ohm against 60) |
 | tests/faults/phase2_delay_bypassed.patch | the phase 2 NOR fed from p1 instead of its delayed copy, in schematic and layout | phase_dead_time on the drawn non-overlap (0.20 ns at ff_cold) |
 | tests/faults/reversed_tap_chain.patch | the divider's tap pieces drawn in reverse order | the divider's LVS |
