@@ -27,8 +27,8 @@ repository show today; figures and the runs that made them are in the README.
      - vcore ramping with en tied to it and vin present: the shifters switch before the comparator is valid and vout runs past 1.30 V
      - high
      - The latch takes pass AND en AND bias_ok, bias_ok from a current comparator on the ibias mirror, decision stage powers up in skip, each shifter holds its switch off without vcore
-     - fixed: peaks up to 1.247 V (100 ns ramp) at ff_cold, vin alone at most 3 uV with vin rising in 1 us or 100 ns (a MIM on each shifter's hold node, doc/notes/vin-ramp-shifter-hold.md)
-     - vcore_ramp, vcore_ramp_slow and vin_alone benches (vcore_ramp_peak, vcore_ramp_slow_peak, vin_alone, vin_alone_fast_ramp) at every corner
+     - fixed: peaks up to 1.247 V (100 ns ramp) and 1.246 V (10 us ramp) at ff_cold, vin alone at most 3 uV with vin rising in 1 us or 100 ns (a MIM on each shifter's hold node, doc/notes/vin-ramp-shifter-hold.md)
+     - vcore_ramp and vcore_ramp_slow benches (vcore_ramp_peak, vcore_ramp_slow_peak) at ff_cold and ss_cold, as this row names; vin_alone bench (vin_alone, vin_alone_fast_ramp) at every corner
    * - R3
      - No load: one refresh in about 90 us, so a short window reads 33 or 82 uA against a true 36 uA
      - high
