@@ -90,7 +90,7 @@ The spec check of signoff/halfrail.toml summed 357 minutes of runs and took
 with S2 at a tenth, vin_alone at the four corners without a shifter's hold)
 took 171 s, the tests 2 minutes and the four drawn-block configurations about
 5 minutes. The whole CI run took 3613 s (60 minutes) against the 45 minutes
-aimed at. The earlier CI runs took 4155 s, 3804 s and 4602 s.
+aimed at. A second CI run, of 6fc3214 (documents only after cc42177) with nothing else on the machine, took 3476 s (58 minutes; the spec check 2762 s) and gave the same value for every halfrail figure. The earlier CI runs took 4155 s, 3804 s and 4602 s.
 
 What changed since the 4602 s run: the core-rail ramps run at ff_cold and
 ss_cold only, which design review R2 names (two 10.5 us runs of about 21 minutes

@@ -21,7 +21,7 @@ The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.65 pF i
 
 ## Results
 
-Every transistor figure below is from the CI run of commit cc42177 on a clean clone (.ci/run: the tests, then `signoff run` on every configuration, 8 cores, 3613 s; clock_gate, divider and nonoverlap SIGNOFF PASS, comparator and halfrail SIGNOFF OPEN with only the comparator delay failing), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
+Every transistor figure below is from the CI run of commit cc42177 on a clean clone (.ci/run: the tests, then `signoff run` on every configuration, 8 cores, 3613 s, and 3476 s for a second run of 6fc3214 with the same figures; clock_gate, divider and nonoverlap SIGNOFF PASS, comparator and halfrail SIGNOFF OPEN with only the comparator delay failing), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
 
 | Row | Limit | Result, worst first | Margin | Status |
 |---|---|---|---|---|
