@@ -8,6 +8,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/halfrail.toml
 LOOP_RUN := build/signoff/halfrail.sim.loop/spec/loop/tt
 
+# the drawn core, which every configuration and loop run simulates from its extraction
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+CORE_GDS := $(foreach cell,comparator divider clock_gate nonoverlap,build/gds/$(cell).gds)
+
 .PHONY: setup test loop signoff crossings layout datasheet model-test clean
 
 $(VENV)/.done: requirements.txt
@@ -21,7 +25,7 @@ test: setup model-test
 	$(PYTHON) -m pytest -q tests
 
 # the whole loop at typical, with a plot of vout and the decision
-loop: setup
+loop: setup $(CORE_GDS)
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m halfrail.plot loop $(LOOP_RUN)/loop.txt doc/loop_tt.png
 
@@ -35,11 +39,15 @@ model-test:
 	grep -q '^failures = 0$$' $(MODEL_DIR)/tb_halfrail.log
 
 # the core blocks: build/gds/<block>.gds and doc/layout_<block>.png
+# layout always draws again, because a planted layout fault patches core.py in a copy
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cout_unit.py
+	$(KLAYOUT) layout/core.py
+	$(KLAYOUT) layout/cout_unit.py
 
-signoff: setup
+$(CORE_GDS) &: layout/core.py
+	$(KLAYOUT) layout/core.py
+
+signoff: setup $(CORE_GDS)
 	signoff run $(CONFIG)
 
 # tables and curves of doc/datasheet.rst from the last signoff run
@@ -61,7 +69,7 @@ CROSS_AT_ss_passives_fast := ss_passives_fast temp= vdd= vcore=
 CROSS_AT_ff_passives_slow := ff_passives_slow temp= vdd= vcore=
 CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),$(CROSS_DIR)/$(b).$(c).rc))
 
-crossings: setup
+crossings: setup $(CORE_GDS)
 	rm -rf $(CROSS_DIR)
 	mkdir -p $(CROSS_DIR)
 	$(MAKE) --no-print-directory -j2 $(CROSS_RUNS)
