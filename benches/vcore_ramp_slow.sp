@@ -1,7 +1,7 @@
 halfrail core rail ramped in 10 us under a live input, en tied to the core rail
 .include $ROOT/cells/halfrail.sp
 
-.param tstop=10.5u
+.param tstop=11.05u tstep=10u
 
 * SUPPLIES AND SOURCES
 vvin vin_src 0 {vdd}
@@ -21,16 +21,20 @@ ren vcore en 1k
 xdut vin vcore 0 vout vref ibias clk en 0 0 0 vcore halfrail
 * a resistor rather than a sink, so an output that never starts is not pulled below ground
 rload vout 0 2.4k
+* after the ramp a further 800 Ohm (2 mA in all), so that the mean over whole
+* pulse periods needs only a short window; a step down cannot raise the peak
+bafter vout 0 i = v(vout) / 800 * max(0, min(1, (time - {tstep}) / 100n))
 
 .options method=gear
 .tran 0.5n {tstop} 0 50p
 
 .control
-save v(vout)
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(xdut.gck)
 run
 meas tran ramp_peak max v(vout)
-meas tran ramp_end avg v(vout) from=10u to=10.5u
 echo "peak_v = $&ramp_peak"
-echo "end_v = $&ramp_end"
+wrdata vcore_ramp_slow.txt v(vout) v(xdut.gck)
 .endc
 .end
