@@ -82,9 +82,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="wrdata file, relative to $SIGNOFF_DIR if set")
     parser.add_argument("--start", type=float, default=0.0, help="first time judged, s")
+    parser.add_argument("--log", default=None, help="ngspice log whose operating point must hold the .ic")
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, args.table)
     try:
+        if args.log is not None:
+            waves.check_operating_point(os.path.join(folder, args.log))
         figures = input_transient(waves.read_table(path), args.start)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -100,3 +100,20 @@ def settle_time(time, values, low, high):
     if len(outside) == 0:
         return float(time[0])
     return float(time[outside[-1] + 1])
+
+
+def check_operating_point(path):
+    """Fail when ngspice's log shows that the operating point fell back to a transient one.
+
+    That fallback drops every .ic of the deck, so a run that should start
+    from a charged or parked state starts from wherever the solver left it.
+    """
+    try:
+        with open(path) as log:
+            text = log.read()
+    except OSError as error:
+        raise MeasureError(f"no simulator log to check the operating point: {error}") from error
+    if not text.strip():
+        raise MeasureError(f"simulator log {path} is empty")
+    if "transient op started" in text.lower():
+        raise MeasureError("the operating point fell back to a transient one, so the deck's .ic was dropped")

@@ -92,3 +92,23 @@ def test_main_fails_on_garbled_table(tmp_path, monkeypatch, capsys):
     assert stress.main(["garbled.txt"]) == 1
     assert stress.main(["none.txt"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+def test_main_checks_the_operating_point(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_table(tmp_path / "run.txt", stress_table())
+    (tmp_path / "good.log").write_text("Doing analysis at TEMP = -40\nNote: Starting dynamic gmin stepping\n")
+    (tmp_path / "fallback.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    (tmp_path / "empty.log").write_text("")
+    assert stress.main(["run.txt", "--log", "good.log"]) == 0
+    assert "vin_max_v = 3.9" in capsys.readouterr().out
+    assert stress.main(["run.txt", "--log", "fallback.log"]) == 1
+    assert "transient" in capsys.readouterr().err
+    assert stress.main(["run.txt", "--log", "empty.log"]) == 1
+    assert stress.main(["run.txt", "--log", "missing.log"]) == 1
