@@ -126,336 +126,174 @@ let passed = 0
 let dropped = 0
 let failed = 0
 let vc = 0
+
+* CASES
+* edge time at zero offset, direction, and the state of each case's search
+let base = vector(6)
+let base[0] = 2.00e-9
+let base[1] = 2.00e-9
+let base[2] = 2.00e-9
+let base[3] = 2.00e-9
+let base[4] = 14.50e-9
+let base[5] = 14.50e-9
+let rising = vector(6) * 0
+let rising[0] = 1
+let rising[2] = 1
+let rising[4] = 1
+let offset = vector(6) * 0 - 1.5e-9
+let outcome = vector(6) * 0 - 1
+let flipped = vector(6) * 0
+let lo = vector(6) * 0
+let hi = vector(6) * 0
+let lo_outcome = vector(6) * 0
+let result = vector(6) * 0
+let index = 0
+let run_count = 0
+let sweep_runs = 13
+let halvings = 18
+let all_runs = sweep_runs + halvings
 echo "offset_ns a:rise_pass@tr b:fall_pass@tr c:rise_en@tr d:fall_en@tr e:rise_en@tf f:fall_en@tf"
 
-* SWEEP
-* The edge sources are moved with alter, which needs no reset and so no new parse of the kit models.
-let k = -6
-while k < 7
-  let offset = k * 0.25e-9
-  if k > -6
-    let t_start = 2.00e-9 + offset
-    let t_end = 2.10e-9 + offset
-    alter @vedge_a[pwl] = [ 0 0 $&t_start 0 $&t_end $&vc ]
-    let t_start = 2.00e-9 + offset
-    let t_end = 2.10e-9 + offset
-    alter @vedge_b[pwl] = [ 0 $&vc $&t_start $&vc $&t_end 0 ]
-    let t_start = 2.00e-9 + offset
-    let t_end = 2.10e-9 + offset
-    alter @vedge_c[pwl] = [ 0 0 $&t_start 0 $&t_end $&vc ]
-    let t_start = 2.00e-9 + offset
-    let t_end = 2.10e-9 + offset
-    alter @vedge_d[pwl] = [ 0 $&vc $&t_start $&vc $&t_end 0 ]
-    let t_start = 14.50e-9 + offset
-    let t_end = 14.60e-9 + offset
-    alter @vedge_e[pwl] = [ 0 0 $&t_start 0 $&t_end $&vc ]
-    let t_start = 14.50e-9 + offset
-    let t_end = 14.60e-9 + offset
-    alter @vedge_f[pwl] = [ 0 $&vc $&t_start $&vc $&t_end 0 ]
+* SWEEP, THEN BISECTION
+* Thirteen runs move every edge across its clock edge on a 0.25 ns grid. The
+* latch balances within tens of femtoseconds of one point, which no grid
+* finds, so each case whose outcome flips is then bisected to the balance
+* point, about 1 fs, and every run is judged alike. The edge sources are moved
+* with alter, which needs no reset and so no new parse of the kit models.
+while run_count < all_runs
+  if run_count > 0
+    let index = 0
+    foreach case a b c d e f
+      if run_count < sweep_runs
+        let offset[index] = (run_count - 6) * 0.25e-9
+      else
+        if flipped[index] > 0.5
+          let offset[index] = 0.5 * (lo[index] + hi[index])
+        end
+      end
+      let t_start = base[index] + offset[index]
+      let t_end = t_start + 0.1e-9
+      if rising[index] > 0.5
+        alter @vedge_{$case}[pwl] = [ 0 0 $&t_start 0 $&t_end $&vc ]
+      else
+        alter @vedge_{$case}[pwl] = [ 0 $&vc $&t_start $&vc $&t_end 0 ]
+      end
+      let index = index + 1
+    end
   end
   run
   let vh = v(half)[0]
   let vc = 2 * vh
   set row = ""
 
-  * CASE A
-  let peak = -1
-  meas tran peak max v(p1_a) from=0.3n
-  if peak < 0
-    let failed = failed + 1
-  end
-  if peak > vh
-    let t_up = -1
-    let t_down = -1
-    meas tran t_up when v(p1_a)=$&vh rise=1
-    meas tran t_down when v(p1_a)=$&vh fall=1
-    if t_up < 0 or t_down < t_up
+  * JUDGE EVERY CASE
+  let index = 0
+  foreach case a b c d e f
+    let result[index] = -1
+    let peak = -1
+    meas tran peak max v(p1_$case) from=0.3n
+    if peak < 0
       let failed = failed + 1
+    end
+    if peak > vh
+      let t_up = -1
+      let t_down = -1
+      meas tran t_up when v(p1_$case)=$&vh rise=1
+      meas tran t_down when v(p1_$case)=$&vh fall=1
+      if t_up < 0 or t_down < t_up
+        let failed = failed + 1
+      else
+        let width = t_down - t_up
+        let after = t_down + 0.3e-9
+        let late = -1
+        meas tran late max v(p1_$case) from=$&after to=18n
+        if late < 0
+          let failed = failed + 1
+        end
+        if late > runt_max
+          let runt_max = late
+        end
+        if width < width_min
+          let width_min = width
+        end
+        let passed = passed + 1
+        let result[index] = 1
+        let width_ns = width * 1e9
+        set row = "$row $&width_ns"
+      end
     else
-      let width = t_down - t_up
-      let after = t_down + 0.3e-9
-      let late = -1
-      meas tran late max v(p1_a) from=$&after to=18n
-      if late < 0
+      let low = -1
+      meas tran low min v(p2_$case) from=0.3n
+      if low < 0
         let failed = failed + 1
       end
-      if late > runt_max
-        let runt_max = late
+      if low < p2_min
+        let p2_min = low
       end
-      if width < width_min
-        let width_min = width
+      if peak > runt_max
+        let runt_max = peak
       end
-      let passed = passed + 1
-      let width_ns = width * 1e9
-      set row = "$row $&width_ns"
+      let dropped = dropped + 1
+      let result[index] = 0
+      set row = "$row dropped"
     end
-  else
-    let low = -1
-    meas tran low min v(p2_a) from=0.3n
-    if low < 0
-      let failed = failed + 1
-    end
-    if low < p2_min
-      let p2_min = low
-    end
-    if peak > runt_max
-      let runt_max = peak
-    end
-    let dropped = dropped + 1
-    set row = "$row dropped"
-  end
 
-  * CASE B
-  let peak = -1
-  meas tran peak max v(p1_b) from=0.3n
-  if peak < 0
-    let failed = failed + 1
-  end
-  if peak > vh
-    let t_up = -1
-    let t_down = -1
-    meas tran t_up when v(p1_b)=$&vh rise=1
-    meas tran t_down when v(p1_b)=$&vh fall=1
-    if t_up < 0 or t_down < t_up
-      let failed = failed + 1
+    * BRACKET OF THE FLIP
+    if run_count < sweep_runs
+      if outcome[index] > -0.5 and result[index] > -0.5 and flipped[index] < 0.5
+        if result[index] <> outcome[index]
+          let flipped[index] = 1
+          let lo[index] = offset[index] - 0.25e-9
+          let hi[index] = offset[index]
+          let lo_outcome[index] = outcome[index]
+        end
+      end
+      let outcome[index] = result[index]
     else
-      let width = t_down - t_up
-      let after = t_down + 0.3e-9
-      let late = -1
-      meas tran late max v(p1_b) from=$&after to=18n
-      if late < 0
-        let failed = failed + 1
+      if flipped[index] > 0.5
+        if result[index] = lo_outcome[index]
+          let lo[index] = offset[index]
+        else
+          let hi[index] = offset[index]
+        end
       end
-      if late > runt_max
-        let runt_max = late
-      end
-      if width < width_min
-        let width_min = width
-      end
-      let passed = passed + 1
-      let width_ns = width * 1e9
-      set row = "$row $&width_ns"
     end
-  else
-    let low = -1
-    meas tran low min v(p2_b) from=0.3n
-    if low < 0
-      let failed = failed + 1
-    end
-    if low < p2_min
-      let p2_min = low
-    end
-    if peak > runt_max
-      let runt_max = peak
-    end
-    let dropped = dropped + 1
-    set row = "$row dropped"
+    let index = index + 1
   end
 
-  * CASE C
-  let peak = -1
-  meas tran peak max v(p1_c) from=0.3n
-  if peak < 0
-    let failed = failed + 1
-  end
-  if peak > vh
-    let t_up = -1
-    let t_down = -1
-    meas tran t_up when v(p1_c)=$&vh rise=1
-    meas tran t_down when v(p1_c)=$&vh fall=1
-    if t_up < 0 or t_down < t_up
-      let failed = failed + 1
-    else
-      let width = t_down - t_up
-      let after = t_down + 0.3e-9
-      let late = -1
-      meas tran late max v(p1_c) from=$&after to=18n
-      if late < 0
-        let failed = failed + 1
-      end
-      if late > runt_max
-        let runt_max = late
-      end
-      if width < width_min
-        let width_min = width
-      end
-      let passed = passed + 1
-      let width_ns = width * 1e9
-      set row = "$row $&width_ns"
-    end
+  let offset_ns = offset[0] * 1e9
+  if run_count < sweep_runs
+    echo "$&offset_ns $row"
   else
-    let low = -1
-    meas tran low min v(p2_c) from=0.3n
-    if low < 0
-      let failed = failed + 1
-    end
-    if low < p2_min
-      let p2_min = low
-    end
-    if peak > runt_max
-      let runt_max = peak
-    end
-    let dropped = dropped + 1
-    set row = "$row dropped"
+    echo "bisection $row"
   end
-
-  * CASE D
-  let peak = -1
-  meas tran peak max v(p1_d) from=0.3n
-  if peak < 0
-    let failed = failed + 1
-  end
-  if peak > vh
-    let t_up = -1
-    let t_down = -1
-    meas tran t_up when v(p1_d)=$&vh rise=1
-    meas tran t_down when v(p1_d)=$&vh fall=1
-    if t_up < 0 or t_down < t_up
-      let failed = failed + 1
-    else
-      let width = t_down - t_up
-      let after = t_down + 0.3e-9
-      let late = -1
-      meas tran late max v(p1_d) from=$&after to=18n
-      if late < 0
-        let failed = failed + 1
-      end
-      if late > runt_max
-        let runt_max = late
-      end
-      if width < width_min
-        let width_min = width
-      end
-      let passed = passed + 1
-      let width_ns = width * 1e9
-      set row = "$row $&width_ns"
-    end
-  else
-    let low = -1
-    meas tran low min v(p2_d) from=0.3n
-    if low < 0
-      let failed = failed + 1
-    end
-    if low < p2_min
-      let p2_min = low
-    end
-    if peak > runt_max
-      let runt_max = peak
-    end
-    let dropped = dropped + 1
-    set row = "$row dropped"
-  end
-
-  * CASE E
-  let peak = -1
-  meas tran peak max v(p1_e) from=0.3n
-  if peak < 0
-    let failed = failed + 1
-  end
-  if peak > vh
-    let t_up = -1
-    let t_down = -1
-    meas tran t_up when v(p1_e)=$&vh rise=1
-    meas tran t_down when v(p1_e)=$&vh fall=1
-    if t_up < 0 or t_down < t_up
-      let failed = failed + 1
-    else
-      let width = t_down - t_up
-      let after = t_down + 0.3e-9
-      let late = -1
-      meas tran late max v(p1_e) from=$&after to=18n
-      if late < 0
-        let failed = failed + 1
-      end
-      if late > runt_max
-        let runt_max = late
-      end
-      if width < width_min
-        let width_min = width
-      end
-      let passed = passed + 1
-      let width_ns = width * 1e9
-      set row = "$row $&width_ns"
-    end
-  else
-    let low = -1
-    meas tran low min v(p2_e) from=0.3n
-    if low < 0
-      let failed = failed + 1
-    end
-    if low < p2_min
-      let p2_min = low
-    end
-    if peak > runt_max
-      let runt_max = peak
-    end
-    let dropped = dropped + 1
-    set row = "$row dropped"
-  end
-
-  * CASE F
-  let peak = -1
-  meas tran peak max v(p1_f) from=0.3n
-  if peak < 0
-    let failed = failed + 1
-  end
-  if peak > vh
-    let t_up = -1
-    let t_down = -1
-    meas tran t_up when v(p1_f)=$&vh rise=1
-    meas tran t_down when v(p1_f)=$&vh fall=1
-    if t_up < 0 or t_down < t_up
-      let failed = failed + 1
-    else
-      let width = t_down - t_up
-      let after = t_down + 0.3e-9
-      let late = -1
-      meas tran late max v(p1_f) from=$&after to=18n
-      if late < 0
-        let failed = failed + 1
-      end
-      if late > runt_max
-        let runt_max = late
-      end
-      if width < width_min
-        let width_min = width
-      end
-      let passed = passed + 1
-      let width_ns = width * 1e9
-      set row = "$row $&width_ns"
-    end
-  else
-    let low = -1
-    meas tran low min v(p2_f) from=0.3n
-    if low < 0
-      let failed = failed + 1
-    end
-    if low < p2_min
-      let p2_min = low
-    end
-    if peak > runt_max
-      let runt_max = peak
-    end
-    let dropped = dropped + 1
-    set row = "$row dropped"
-  end
-
-  let offset_ns = offset * 1e9
-  echo "$&offset_ns $row"
   destroy all
-  let k = k + 1
+  let run_count = run_count + 1
 end
 
 * FIGURES
-if failed > 0 or passed = 0 or dropped = 0
-  echo "gate_edges: $&failed measures failed or a sweep had no outcome, figures withheld"
+* the four cases at the rising edge must each flip, so each was bisected
+let bisected = flipped[0] + flipped[1] + flipped[2] + flipped[3]
+let bracket = 0
+let index = 0
+foreach case a b c d e f
+  if flipped[index] > 0.5 and hi[index] - lo[index] > bracket
+    let bracket = hi[index] - lo[index]
+  end
+  let index = index + 1
+end
+if failed > 0 or passed = 0 or dropped = 0 or bisected < 3.5
+  echo "gate_edges: $&failed measures failed, $&bisected of 4 edge cases flipped, figures withheld"
 else
   let width_ns = width_min * 1e9
+  let bracket_fs = bracket * 1e15
   echo "min_p1_width_ns = $&width_ns"
   echo "max_runt_peak_v = $&runt_max"
   echo "min_p2_dropped_v = $&p2_min"
   echo "passed_cases = $&passed"
   echo "dropped_cases = $&dropped"
+  echo "bisected_cases = $&bisected"
+  echo "balance_bracket_fs = $&bracket_fs"
 end
 .endc
 .end
