@@ -27,7 +27,9 @@ iload vout 0 {iload}
 
 * start parked in phase 2 near the set point
 .ic v(vout)={vstart} v(xdut.xstage.ct)={vstart} v(xdut.xstage.cb)=0
-.options method=gear
+* KLU gave the loop's means and ripples of Sparse 1.3 within 0.1 mV at tt,
+* ss_hot and ff_cold in about 12 % less CPU
+.options method=gear klu
 * a 70 ps ceiling on the step: a latch that flips inside a longer step sends
 * Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md);
 * 70 ps gave the loop's figures of 50 ps within 0.05 mV at every corner
