@@ -122,6 +122,8 @@ save p1_a p2_a p1_b p2_b p1_c p2_c p1_d p2_d p1_e p2_e p1_f p2_f half
 let width_min = 1
 let runt_max = 0
 let p2_min = 10
+let balance_width_min = 1
+let balance_runt_max = 0
 let passed = 0
 let dropped = 0
 let failed = 0
@@ -158,8 +160,9 @@ echo "offset_ns a:rise_pass@tr b:fall_pass@tr c:rise_en@tr d:fall_en@tr e:rise_e
 * Thirteen runs move every edge across its clock edge on a 0.25 ns grid. The
 * latch balances within tens of femtoseconds of one point, which no grid
 * finds, so each case whose outcome flips is then bisected to the balance
-* point, about 1 fs, and every run is judged alike. The edge sources are moved
-* with alter, which needs no reset and so no new parse of the kit models.
+* point, about 1 fs. The bisection runs are judged alike, and their worst
+* cases are printed apart from the grid's. The edge sources are moved with
+* alter, which needs no reset and so no new parse of the kit models.
 while run_count < all_runs
   if run_count > 0
     let index = 0
@@ -188,12 +191,15 @@ while run_count < all_runs
 
   * JUDGE EVERY CASE
   let index = 0
+  * a voltage measure that fails keeps the -10 V set before it; p1 itself can
+  * sit a few mV below ground
   foreach case a b c d e f
     let result[index] = -1
-    let peak = -1
+    let peak = -10
     meas tran peak max v(p1_$case) from=0.3n
-    if peak < 0
+    if peak < -5
       let failed = failed + 1
+      echo "gate_edges: a measure of case $case failed"
     end
     if peak > vh
       let t_up = -1
@@ -202,19 +208,30 @@ while run_count < all_runs
       meas tran t_down when v(p1_$case)=$&vh fall=1
       if t_up < 0 or t_down < t_up
         let failed = failed + 1
+        echo "gate_edges: a measure of case $case failed"
       else
         let width = t_down - t_up
         let after = t_down + 0.3e-9
-        let late = -1
+        let late = -10
         meas tran late max v(p1_$case) from=$&after to=18n
-        if late < 0
+        if late < -5
           let failed = failed + 1
+          echo "gate_edges: a measure of case $case failed"
         end
-        if late > runt_max
-          let runt_max = late
-        end
-        if width < width_min
-          let width_min = width
+        if run_count < sweep_runs
+          if late > runt_max
+            let runt_max = late
+          end
+          if width < width_min
+            let width_min = width
+          end
+        else
+          if late > balance_runt_max
+            let balance_runt_max = late
+          end
+          if width < balance_width_min
+            let balance_width_min = width
+          end
         end
         let passed = passed + 1
         let result[index] = 1
@@ -222,16 +239,23 @@ while run_count < all_runs
         set row = "$row $&width_ns"
       end
     else
-      let low = -1
+      let low = -10
       meas tran low min v(p2_$case) from=0.3n
-      if low < 0
+      if low < -5
         let failed = failed + 1
+        echo "gate_edges: a measure of case $case failed"
       end
       if low < p2_min
         let p2_min = low
       end
-      if peak > runt_max
-        let runt_max = peak
+      if run_count < sweep_runs
+        if peak > runt_max
+          let runt_max = peak
+        end
+      else
+        if peak > balance_runt_max
+          let balance_runt_max = peak
+        end
       end
       let dropped = dropped + 1
       let result[index] = 0
@@ -294,6 +318,9 @@ else
   echo "dropped_cases = $&dropped"
   echo "bisected_cases = $&bisected"
   echo "balance_bracket_fs = $&bracket_fs"
+  let balance_width_ns = balance_width_min * 1e9
+  echo "balance_min_p1_width_ns = $&balance_width_ns"
+  echo "balance_max_runt_peak_v = $&balance_runt_max"
 end
 .endc
 .end
