@@ -25,7 +25,8 @@ rload vout 0 2.4k
 * pulse periods needs only a short window; a step down cannot raise the peak
 bafter vout 0 i = v(vout) / 800 * max(0, min(1, (time - {tstep}) / 100n))
 
-.options method=gear
+* KLU, as the loop and regulation decks
+.options method=gear klu
 .tran 0.5n {tstop} 0 50p
 
 .control
