@@ -77,13 +77,14 @@ echo "trip_lower_v = $&fbdn"
 set upsave = "$&fbup"
 set downsave = "$&fbdn"
 
-* DELAY AT 5 MV
-* the first two steps of the comparator bench, from the window centre to 5 mV beyond each trip point
+* DELAY AT 5 MV AND 1 MV
+* the first steps of the comparator bench, from the window centre to 5 mV and
+* then 1 mV beyond each trip point
 alterparam tu = $&fbup
 alterparam tl = $&fbdn
 alterparam step = 1
 reset
-tran 10p 210n 0 50p
+tran 10p 550n 0 50p
 let vhalf = 0.5*v(vcore)[0]
 let tfr = -1
 let tpr = -1
@@ -99,5 +100,19 @@ if (tfr < 0) | (tpr < 0) | (tff < 0) | (tpf < 0) | (tfr > 101n) | (tff > 201n)
 end
 let d5 = 1e9*max(tpr - tfr, tpf - tff)
 echo "delay_5mv_ns = $&d5"
+let tfr1 = -1
+let tpr1 = -1
+let tff1 = -1
+let tpf1 = -1
+meas tran tfr1 when v(fb)=$upsave rise=1 td=299n
+meas tran tpr1 when v(pass)=$&vhalf fall=1 td=299n
+meas tran tff1 when v(fb)=$downsave fall=1 td=449n
+meas tran tpf1 when v(pass)=$&vhalf rise=1 td=449n
+if (tfr1 < 0) | (tpr1 < 0) | (tff1 < 0) | (tpf1 < 0) | (tfr1 > 301n) | (tff1 > 451n) | (tpr1 > 400n) | (tpf1 > 550n)
+  echo "comparator: a 1 mV step did not cross its trip point or did not switch pass within 100 ns"
+  quit
+end
+let d1 = 1e9*max(tpr1 - tfr1, tpf1 - tff1)
+echo "delay_1mv_ns = $&d1"
 .endc
 .end

@@ -60,7 +60,7 @@ xg4_wire_est g4 vss cparasitic c=80f
 .tran 0.5n {tstop} 0 50p
 
 .control
-save v(vout) v(xdut.gck) v(xdut.xstage.cb) i(vvin) i(vvcore) i(vvout)
+save v(vout) v(xdut.gck) v(xdut.xstage.cb) v(xdut.g3) i(vvin) i(vvcore) i(vvout)
 run
 
 * WINDOWS
@@ -82,8 +82,11 @@ let first_pulse = -999
 let eighth_pulse = -999
 let gck_edge = -999
 let plate_edge = -999
+let gck_fall = -999
+let s3_edge = -999
 meas tran iout avg i(vvout) from=$&pulsed_from to=$&pulsed_to
 meas tran vheld avg v(vout) from=$&pulsed_from to=$&pulsed_to
+let s3_on = vheld + 0.9
 meas tran ivin avg i(vvin) from=$&pulsed_from to=$&pulsed_to
 meas tran ivcore avg i(vvcore) from=$&pulsed_from to=$&pulsed_to
 meas tran ivcore_quiet avg i(vvcore) from=$&quiet_from to=$&quiet_to
@@ -93,10 +96,16 @@ meas tran eighth_pulse when v(xdut.gck)=0.5 rise=8 td=$&pulsed_from
 * latency from gck to the switches: the bottom plate rising through half the held output
 meas tran gck_edge when v(xdut.gck)=0.5 rise=4 td=$&pulsed_from
 meas tran plate_edge when v(xdut.xstage.cb)=0.6 rise=1 td=$&gck_edge
+* and from gck falling to the main S3 turning on (gate at the held output
+* plus 0.9 V), which starts the current of phase 2 once S4 holds the plate
+meas tran gck_fall when v(xdut.gck)=0.5 fall=1 td=$&gck_edge
+meas tran s3_edge when v(xdut.g3)=$&s3_on rise=1 td=$&gck_fall
 
 * CHECKS
 * every cycle of the pulsed window is a pulse and none comes before pass
-let found = vector(10)
+let found = vector(12)
+let found[10] = gck_fall
+let found[11] = s3_edge
 let found[7] = vheld
 let found[8] = gck_edge
 let found[9] = plate_edge
@@ -121,7 +130,8 @@ else
     let ivcore_quiet_a = ivcore_quiet
     let ivin_quiet_a = ivin_quiet
     let latency_s = plate_edge - gck_edge
-    print period_s vout_v iout_a ivin_a ivcore_a ivcore_quiet_a ivin_quiet_a latency_s
+    let latency_fall_s = s3_edge - gck_fall
+    print period_s vout_v iout_a ivin_a ivcore_a ivcore_quiet_a ivin_quiet_a latency_s latency_fall_s
   end
 end
 .endc

@@ -21,6 +21,7 @@ from halfrail.waves import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LOADS_MA = (0.1, 0.2, 0.5, 1, 2, 5)
+REGULATION_LOADS_MA = (0.5, 1, 2, 5)
 TARGET_V = 1.2
 BAND_V = 0.024
 ENABLE_S = 0.2e-6
@@ -128,13 +129,35 @@ def label(load_ma):
     return f"{load_ma:g}ma".replace(".", "p")
 
 
-def load_curves(spec, name):
+def load_curves(spec, name, prefix=""):
     """Model figures against load at each corner: {corner: [values in LOADS_MA order]}."""
     curves = {}
     for corner in CORNERS:
         found = read_figures(spec / "model" / corner / "command.log")
-        curves[corner] = [found[f"{name}_{label(load)}_{UNITS[name]}"] for load in LOADS_MA]
+        curves[corner] = [found[f"{name}_{prefix}{label(load)}_{UNITS[name]}"] for load in LOADS_MA]
     return curves
+
+
+def loop_points(spec):
+    """Transistor loop points of the model bench, code 8 at the corner's supply, and that supply.
+
+    {corner: (vin, [(load_ma, mean_v, ripple_mv)])}
+    """
+    points = {}
+    for corner in CORNERS:
+        found = read_figures(spec / "model" / corner / "command.log")
+        points[corner] = (found["vin_v"], [(1, found["loop_vout_v"], found["loop_ripple_mv"]),
+                                           (5, found["loop_vout_5ma_v"], found["loop_ripple_5ma_mv"])])
+    return points
+
+
+def regulation_ripple(spec):
+    """Ripple of the regulation bench at each load, trimmed code at the corner's supply: {corner: [mV]}."""
+    ripples = {}
+    for corner in CORNERS:
+        found = read_figures(spec / "regulation" / corner / "command.log")
+        ripples[corner] = [found[f"ripple_{label(load)}_mv"] for load in REGULATION_LOADS_MA]
+    return ripples
 
 
 def plot_efficiency(spec, path):
@@ -156,18 +179,27 @@ def plot_efficiency(spec, path):
 
 
 def plot_output(spec, path):
-    means, ripples = load_curves(spec, "vout"), load_curves(spec, "ripple")
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=100, sharex=True)
+    means, ripples = load_curves(spec, "vout", "corner_"), load_curves(spec, "ripple", "corner_")
+    points, regulation = loop_points(spec), regulation_ripple(spec)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 5.0), dpi=100, sharex=True)
     for corner in CORNERS:
-        upper.semilogx(LOADS_MA, means[corner], label=corner)
-        lower.semilogx(LOADS_MA, ripples[corner], label=corner)
+        vin, loops = points[corner]
+        line, = upper.semilogx(LOADS_MA, means[corner], label=f"model {corner}, {vin:g} V")
+        color = line.get_color()
+        lower.semilogx(LOADS_MA, ripples[corner], color=color)
+        upper.plot([load for load, _, _ in loops], [mean for _, mean, _ in loops], "o", color=color)
+        lower.plot([load for load, _, _ in loops], [ripple for _, _, ripple in loops], "o", color=color)
+        lower.plot(REGULATION_LOADS_MA, regulation[corner], "x", color=color)
+    upper.plot([], [], "ko", label="transistors, code 8 (model bench)")
+    lower.plot([], [], "ko", label="transistors, code 8 (model bench)")
+    lower.plot([], [], "kx", label="transistors, trimmed code (regulation bench)")
     upper.set_ylabel("mean vout (V)")
     lower.set_ylabel("ripple (mV)")
     lower.set_xlabel("load (mA)")
-    upper.set_title("Model at 3.3 V, code 8 (generated)", fontsize=9)
+    upper.set_title("Model at each corner's own supply, code 8 (generated)", fontsize=9)
     for axes in (upper, lower):
         axes.grid(True, which="both", alpha=0.3)
-    upper.legend(fontsize=7)
+        axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -16,7 +16,7 @@ from pathlib import Path
 from halfrail.decks import ROOT, BenchError, deck, model_lines, simulate
 
 BENCHES = ROOT / "benches"
-BLOCKS = ("stage", "comparator", "idle", "divider", "units")
+BLOCKS = ("stage", "comparator", "gate", "idle", "divider", "units")
 CODES = 16
 
 # what the power stage's m= multiplies in the one-unit deck
@@ -97,11 +97,12 @@ def units_multiplier(netlist, instances):
 
 # ARITHMETIC
 
-def stage_parameters(vin, vout, period, iout, ivin, ivcore, ivcore_quiet, latency):
-    """Output resistance and the charge a pulse beyond the ideal 2:1 from the stage run.
+def stage_parameters(vin, vout, period, iout, ivin, ivcore, ivcore_quiet, latency, latency_fall):
+    """Output resistance, the charge a pulse beyond the ideal 2:1, and the latencies from the stage run.
 
     Currents are the deck's means: iout into the holding source, ivin and ivcore
-    as ngspice gives a supply's current, negative when it delivers.
+    as ngspice gives a supply's current, negative when it delivers. latency runs
+    from gck rising to phase 1, latency_fall from gck falling to phase 2.
     """
     if iout <= 0:
         raise BenchError(f"stage: output current {iout:.4g} A does not flow into the held output")
@@ -111,14 +112,24 @@ def stage_parameters(vin, vout, period, iout, ivin, ivcore, ivcore_quiet, latenc
         raise BenchError(f"stage: held output {vout} V outside 0 to half of {vin} V")
     if not 0 < latency < period / 2:
         raise BenchError(f"stage: {latency:.4g} s from gck to the bottom plate, outside 0 to half a period")
+    if not 0 < latency_fall < period / 2:
+        raise BenchError(f"stage: {latency_fall:.4g} s from gck falling to S3, outside 0 to half a period")
     rout = (vin / 2 - vout) / iout
     qvin = -ivin * period - iout * period / 2
     qvcore = -(ivcore - ivcore_quiet) * period
-    return {"rout": rout, "qvin": qvin, "qvcore": qvcore, "latency": latency}
+    return {"rout": rout, "qvin": qvin, "qvcore": qvcore, "latency": latency, "latency_fall": latency_fall}
 
 
-def comparator_parameters(trip_upper, trip_lower, vref, hysteresis_mv, offset_mv, delay_ns):
-    """Offset and hysteresis at fb from the trip points, checked against the deck's own figures."""
+def comparator_parameters(trip_upper, trip_lower, vref, hysteresis_mv, offset_mv, delay_ns, delay_1mv_ns):
+    """Offset and hysteresis at fb from the trip points, checked against the deck's own figures,
+    and the lag and delay that give the delays at 5 and 1 mV.
+
+    The deck steps fb from the middle of the hysteresis window to V beyond a
+    trip point. A preamplifier of one pole (lag) that a fixed delay follows
+    then switches after delay + lag ln(1 + hysteresis / 2V). A lag that would
+    need a negative delay is cut to the one that gives the 5 mV delay alone,
+    and delays that fall with the overdrive give no lag.
+    """
     offset = (trip_upper + trip_lower) / 2 - vref
     hysteresis = trip_upper - trip_lower
     if abs(offset * 1e3 - offset_mv) > 0.01 or abs(hysteresis * 1e3 - hysteresis_mv) > 0.01:
@@ -126,9 +137,14 @@ def comparator_parameters(trip_upper, trip_lower, vref, hysteresis_mv, offset_mv
                          f"{hysteresis * 1e3:.4f} mV hysteresis, the deck printed {offset_mv} and {hysteresis_mv}")
     if hysteresis <= 0:
         raise BenchError(f"comparator: upper trip {trip_upper} V is not above lower trip {trip_lower} V")
-    if delay_ns <= 0:
-        raise BenchError(f"comparator: delay {delay_ns} ns")
-    return {"offset": offset, "hysteresis": hysteresis, "delay": delay_ns * 1e-9}
+    if delay_ns <= 0 or delay_1mv_ns <= 0:
+        raise BenchError(f"comparator: delay {delay_ns} ns at 5 mV, {delay_1mv_ns} ns at 1 mV")
+    near, far = math.log(1 + hysteresis / 2e-3), math.log(1 + hysteresis / 10e-3)
+    lag = max(0.0, (delay_1mv_ns - delay_ns) / (near - far))
+    lag = min(lag, delay_ns / far)
+    fixed = delay_ns - lag * far
+    return {"offset": offset, "hysteresis": hysteresis, "delay": fixed * 1e-9, "lag": lag * 1e-9,
+            "delay_5mv": delay_ns * 1e-9, "delay_1mv": delay_1mv_ns * 1e-9}
 
 
 def divider_parameters(values, code):
@@ -193,11 +209,31 @@ def units(runner):
 
 
 def stage(runner):
-    names = ["period_s", "vout_v", "iout_a", "ivin_a", "ivcore_a", "ivcore_quiet_a", "latency_s"]
+    names = ["period_s", "vout_v", "iout_a", "ivin_a", "ivcore_a", "ivcore_quiet_a", "latency_s", "latency_fall_s"]
     values = runner.run("stage", "model_stage.sp", names)
     # vin is the corner's supply at the source, as the model is fed
     return stage_parameters(runner.corner["vdd"], values["vout_v"], values["period_s"], values["iout_a"],
-                            values["ivin_a"], values["ivcore_a"], values["ivcore_quiet_a"], values["latency_s"])
+                            values["ivin_a"], values["ivcore_a"], values["ivcore_quiet_a"], values["latency_s"],
+                            values["latency_fall_s"])
+
+
+def gate_parameters(setup, gck_delay, period=25e-9):
+    """Time before gck rises by which pass must have fallen to drop that cycle.
+
+    The deck gives the setup before the clock edge and the delay from the clock
+    to gck. The model's gck rises on its clock edge, and the latencies of the
+    stage run from gck, so the model samples pass the sum of the two ahead.
+    """
+    if not 0 < gck_delay < period / 2:
+        raise BenchError(f"gate: {gck_delay:.4g} s from clk to gck, outside 0 to half a period")
+    if not -gck_delay <= setup < period / 2:
+        raise BenchError(f"gate: setup {setup:.4g} s outside {-gck_delay:.4g} s to half a period")
+    return {"setup": setup + gck_delay, "gate_setup": setup, "gck_delay": gck_delay}
+
+
+def gate(runner):
+    values = runner.run("gate", "model_gate.sp", ["setup_s", "gck_delay_s"])
+    return gate_parameters(values["setup_s"], values["gck_delay_s"])
 
 
 def idle(runner):
@@ -208,10 +244,11 @@ def idle(runner):
 
 
 def comparator(runner):
-    names = ["trip_upper_v", "trip_lower_v", "vrefv", "hysteresis_mv", "offset_mv", "delay_5mv_ns"]
+    names = ["trip_upper_v", "trip_lower_v", "vrefv", "hysteresis_mv", "offset_mv", "delay_5mv_ns", "delay_1mv_ns"]
     values = runner.run("comparator", "model_comparator.sp", names)
     return comparator_parameters(values["trip_upper_v"], values["trip_lower_v"], values["vrefv"],
-                                 values["hysteresis_mv"], values["offset_mv"], values["delay_5mv_ns"])
+                                 values["hysteresis_mv"], values["offset_mv"], values["delay_5mv_ns"],
+                                 values["delay_1mv_ns"])
 
 
 def divider(runner, code):
@@ -227,7 +264,7 @@ def block_parameters(environment, folder, blocks=BLOCKS, code=8, seconds=None):
     unknown = set(blocks) - set(BLOCKS)
     if unknown:
         raise BenchError(f"no block {', '.join(sorted(unknown))}")
-    runs = {"stage": stage, "comparator": comparator, "idle": idle,
+    runs = {"stage": stage, "comparator": comparator, "gate": gate, "idle": idle,
             "divider": lambda runner: divider(runner, code), "units": units}
     runner = Runner(environment, folder)
     result = {}

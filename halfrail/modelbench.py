@@ -16,16 +16,22 @@ ROOT = Path(__file__).resolve().parent.parent
 GCK_LEVEL = 0.5
 VREF = 0.6
 
-# COMPARISON POINT
-# as the loop bench: 1 mA, code 8, started parked just under the set point
+# COMPARISON POINTS
+# as the loop bench: code 8, started parked just under the set point
 LOOP_LOAD_A = 1e-3
 LOOP_STOP_S = 2.0e-6
 LOOP_WINDOW = (0.4e-6, LOOP_STOP_S)
+HEAVY_LOAD_A = 5e-3
+HEAVY_STOP_S = 1.0e-6
+HEAVY_WINDOW = (0.2e-6, HEAVY_STOP_S)
 VSTART = 1.19
 
 # LOAD SWEEP
-# efficiency, mean and ripple against load at 3.3 V, for the datasheet
+# efficiency, mean and ripple against load at 3.3 V, for the datasheet, with
+# the stage fitted again at 3.3 V. The idle vin current (1 to 4 uA) stays at
+# the corner's supply, to save a converter run a corner.
 SWEEP_VIN = 3.3
+SWEEP_BLOCKS = ("stage",)
 SWEEP_LOADS = (0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3)
 SETTLE_S = 1.0e-6
 LEAST_WINDOW_S = 1.0e-6
@@ -41,8 +47,8 @@ PERIOD_S = 25e-9
 SETTLED = 1.001
 
 # block figures that the model takes as they are fitted
-FITTED = ("cfly", "cout", "rout", "qvin", "qvcore", "iqvin", "iqvcore", "offset", "hysteresis", "delay",
-          "latency", "rdiv")
+FITTED = ("cfly", "cout", "rout", "qvin", "qvcore", "iqvin", "iqvcore", "offset", "hysteresis", "delay", "lag",
+          "latency", "latency_fall", "setup", "rdiv")
 
 
 def flying_capacitance(cfly, rout, period=PERIOD_S):
@@ -86,17 +92,34 @@ def model_point(folder, params, load, name, start=None, stop=None, vstart=trim.T
     return result
 
 
-def transistor_loop(environment, folder, corner):
+def transistor_loop(environment, folder, corner, load, window, name):
     models = model_lines(environment["SIGNOFF_HEADER"])
     text = deck(ROOT / "benches" / "loop.sp", models, environment["SIGNOFF_NETLIST"], corner,
-                {"iload": LOOP_LOAD_A, "tstop": LOOP_STOP_S, "code": trim.CENTRE_CODE, "vstart": VSTART})
-    table = simulate("loop", text, folder, "loop.txt")
+                {"iload": load, "tstop": window[1], "code": trim.CENTRE_CODE, "vstart": VSTART})
+    table = simulate(name, text, folder, "loop.txt")
     figures.check_start(table, VSTART)
-    return figures.regulation(table, *LOOP_WINDOW, GCK_LEVEL)
+    return figures.regulation(table, *window, GCK_LEVEL)
 
 
 def label(load):
     return f"{load * 1e3:g}ma".replace(".", "p")
+
+
+def agreement(model, loop):
+    """Mean difference in mV and ripple difference in percent of the transistor ripple, as magnitudes."""
+    if not loop["ripple_mv"] > 0:
+        raise MeasureError(f"transistor ripple {loop['ripple_mv']} mV")
+    return (1e3 * abs(model["vout_v"] - loop["vout_v"]),
+            100 * abs(model["ripple_mv"] - loop["ripple_mv"]) / loop["ripple_mv"])
+
+
+def sweep_fit(environment, folder, corner, fitted):
+    """The fitted figures with the blocks that vin moves fitted again at the sweep's vin."""
+    if abs(corner["vdd"] - SWEEP_VIN) < 1e-9:
+        return fitted
+    moved = dict(environment, SIGNOFF_VDD=str(SWEEP_VIN))
+    again = fit.block_parameters(moved, Path(folder) / "sweep_fit", blocks=SWEEP_BLOCKS)
+    return dict(fitted, **again)
 
 
 def run(environment, folder):
@@ -104,6 +127,7 @@ def run(environment, folder):
     fitted = fit.block_parameters(environment, folder, code=trim.CENTRE_CODE)
     svmodel.compile_model(folder)
     out = {
+        "vin_v": corner["vdd"],
         "rout_ohm": fitted["rout"],
         "cfly_pf": 1e12 * fitted["cfly"],
         "cfly_model_pf": 1e12 * flying_capacitance(fitted["cfly"], fitted["rout"]),
@@ -115,27 +139,42 @@ def run(environment, folder):
         "offset_mv": 1e3 * fitted["offset"],
         "hysteresis_mv": 1e3 * fitted["hysteresis"],
         "delay_ns": 1e9 * fitted["delay"],
+        "delay_5mv_ns": 1e9 * fitted["delay_5mv"],
+        "delay_1mv_ns": 1e9 * fitted["delay_1mv"],
+        "lag_ns": 1e9 * fitted["lag"],
+        "setup_ns": 1e9 * fitted["setup"],
+        "gate_setup_ns": 1e9 * fitted["gate_setup"],
+        "gck_delay_ns": 1e9 * fitted["gck_delay"],
         "latency_ns": 1e9 * fitted["latency"],
+        "latency_fall_ns": 1e9 * fitted["latency_fall"],
         "ratio": fitted["ratios"][trim.CENTRE_CODE],
     }
 
     # AGREEMENT
-    loop = transistor_loop(environment, folder, corner)
+    # the model over the same windows as the transistor loop, from the same start
     params = model_inputs(fitted, corner["vdd"], corner["vcore"], trim.CENTRE_CODE)
-    model = model_point(folder, params, LOOP_LOAD_A, "agreement", *LOOP_WINDOW, vstart=VSTART)
-    out["loop_vout_v"] = loop["vout_v"]
-    out["loop_ripple_mv"] = loop["ripple_mv"]
-    out["model_vout_v"] = model["vout_v"]
-    out["model_ripple_mv"] = model["ripple_mv"]
-    out["vout_error_mv"] = 1e3 * abs(model["vout_v"] - loop["vout_v"])
+    for load, window, suffix in ((LOOP_LOAD_A, LOOP_WINDOW, ""), (HEAVY_LOAD_A, HEAVY_WINDOW, "_5ma")):
+        loop = transistor_loop(environment, folder, corner, load, window, f"loop{suffix}")
+        model = model_point(folder, params, load, f"agreement{suffix}", *window, vstart=VSTART)
+        out[f"loop_vout{suffix}_v"] = loop["vout_v"]
+        out[f"loop_ripple{suffix}_mv"] = loop["ripple_mv"]
+        out[f"model_vout{suffix}_v"] = model["vout_v"]
+        out[f"model_ripple{suffix}_mv"] = model["ripple_mv"]
+        out[f"vout_error{suffix}_mv"], out[f"ripple_error_{label(load)}_pct"] = agreement(model, loop)
 
-    # LOAD SWEEP
-    params = model_inputs(fitted, SWEEP_VIN, corner["vcore"], trim.CENTRE_CODE)
-    for load in SWEEP_LOADS:
-        point = model_point(folder, params, load, f"sweep_{label(load)}")
-        out[f"efficiency_{label(load)}_pct"] = point["efficiency_pct"]
-        out[f"vout_{label(load)}_v"] = point["vout_v"]
-        out[f"ripple_{label(load)}_mv"] = point["ripple_mv"]
+    # LOAD SWEEPS
+    # at 3.3 V for the efficiency, and at the corner's own supply, where the
+    # transistor loops above and the regulation bench put their points
+    swept = sweep_fit(environment, folder, corner, fitted)
+    out["sweep_rout_ohm"] = swept["rout"]
+    sweeps = ((model_inputs(swept, SWEEP_VIN, corner["vcore"], trim.CENTRE_CODE), ""),
+              (params, "corner_"))
+    for inputs, prefix in sweeps:
+        for load in SWEEP_LOADS:
+            point = model_point(folder, inputs, load, f"sweep_{prefix}{label(load)}")
+            out[f"efficiency_{prefix}{label(load)}_pct"] = point["efficiency_pct"]
+            out[f"vout_{prefix}{label(load)}_v"] = point["vout_v"]
+            out[f"ripple_{prefix}{label(load)}_mv"] = point["ripple_mv"]
     return out
 
 

@@ -18,7 +18,7 @@ TRIM_CONDITIONS = {"temp": 25.0, "vdd": 3.3, "vcore": 1.2}
 TRIM_LOAD_A = 1e-3
 HELD_LOADS = (0.5e-3, 1e-3, 2e-3, 5e-3)
 # the blocks whose figures set the output; the rail currents set only the efficiency
-BLOCKS = ("stage", "comparator", "divider", "units")
+BLOCKS = ("stage", "comparator", "gate", "divider", "units")
 RAILS = {"iqvin": 0.0, "iqvcore": 0.0}
 
 

@@ -17,7 +17,8 @@ IMAGE = "halfrail.vvp"
 
 REQUIRED = ("vin", "vcore", "cfly", "cout", "rout", "qvin", "qvcore", "iqvin", "iqvcore",
             "offset", "hysteresis", "delay", "ratio", "rdiv", "vstart", "ten", "tstop")
-OPTIONAL = {"period": 25e-9, "high": 12.4e-9, "vref": 0.6, "latency": 0.0, "step": 10e-12, "dtout": 100e-12}
+OPTIONAL = {"period": 25e-9, "high": 12.4e-9, "vref": 0.6, "lag": 0.0, "latency": 0.0, "latency_fall": 0.0,
+            "setup": 0.0, "step": 10e-12, "dtout": 100e-12}
 
 # what vvp prints on a $fatal, a runtime error or an unreadable plusarg
 LOG_ERRORS = ("FATAL", "ERROR", "WARNING", "error:", "warning:")
@@ -27,16 +28,16 @@ class ModelError(Exception):
     """A model run that cannot be set up, did not finish, or reported an error."""
 
 
-def compile_model(folder):
+def compile_model(folder, source=SOURCE):
     """Compile the model into folder and return the path of the image."""
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(folder, IMAGE)
     if os.path.exists(image):
         os.remove(image)
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "halfrail", "-o", image, SOURCE],
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "halfrail", "-o", image, str(source)],
                             capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(image):
-        raise ModelError(f"iverilog failed on {SOURCE}:\n{result.stdout}{result.stderr}")
+        raise ModelError(f"iverilog failed on {source}:\n{result.stdout}{result.stderr}")
     return image
 
 

@@ -23,7 +23,10 @@ module halfrail_loop (
   input  real    offset,
   input  real    hysteresis,
   input  real    delay,
+  input  real    lag,
   input  real    latency,
+  input  real    latency_fall,
+  input  real    setup,
   input  real    ratio,
   input  real    rdiv,
   input  real    vstart,
@@ -40,18 +43,22 @@ module halfrail_loop (
   output real    resistance     // of either phase
 );
   event   tick;
-  longint step_fs, period_fs, high_fs, delay_fs, latency_fs, enable_fs;
+  longint step_fs, period_fs, high_fs, delay_fs, latency_fs, latency_fall_fs, setup_fs, enable_fs;
   real    lower, upper;
 
   // COMPARATOR
+  // The preamplifier is one pole (lag) ahead of the trip points, and the
+  // decision reaches pass a fixed delay later.
   logic   decision;
   longint due[$];               // times at which pass follows the decision
   logic   pass_next;
+  real    sensed, follow;
 
   assign fb = ratio * vout;
 
   always @(tick) begin
-    if (!decision && fb < lower || decision && fb > upper) begin
+    sensed <= sensed + (fb - sensed) * follow;
+    if (!decision && sensed < lower || decision && sensed > upper) begin
       decision = !decision;
       due.push_back(now + delay_fs);
     end
@@ -67,25 +74,33 @@ module halfrail_loop (
 
   // CLOCK GATE
   // The clock starts low and rises at period - high. Pass and en are sampled
-  // one step ahead of the rising edge, so the gated clock rises with it.
+  // the setup time plus one step ahead of the rising edge, and the gated clock
+  // rises with the edge.
   logic clk, clk_next, passed;
+  logic ahead, ahead_next, sampled;
 
   function automatic logic clock_high(longint at);
-    return at % period_fs >= period_fs - high_fs;
+    return at >= 0 && at % period_fs >= period_fs - high_fs;
   endfunction
 
   always @(tick) begin
+    ahead_next = clock_high(now + step_fs + setup_fs);
+    if (ahead_next && !ahead)
+      sampled <= pass && now + step_fs + setup_fs >= enable_fs;
+    ahead <= ahead_next;
+
     clk_next = clock_high(now + step_fs);
     if (clk_next && !clk)
-      passed <= pass && now + step_fs >= enable_fs;
+      passed <= setup_fs > 0 ? sampled : pass && now + step_fs >= enable_fs;
     clk <= clk_next;
   end
 
   assign gck = clk && passed;
 
   // STAGE
-  // Phase 1 lasts the clock's high time and starts a latency after gck rises
-  // (non-overlap, shifters and drivers). Cfly is parked across vout otherwise.
+  // Phase 1 starts a latency after gck rises and phase 2 a latency after it
+  // falls (non-overlap, shifters and drivers). Cfly is parked across vout
+  // in phase 2 and in every skipped cycle.
   real    vcf, current;
   logic   gck_before, phase1;
   longint rise_fs;              // last rising edge of gck
@@ -95,7 +110,7 @@ module halfrail_loop (
     if (gck && !gck_before) rise_fs <= now;
   end
 
-  assign phase1 = rise_fs >= 0 && now >= rise_fs + latency_fs && now < rise_fs + latency_fs + high_fs;
+  assign phase1 = rise_fs >= 0 && now >= rise_fs + latency_fs && now < rise_fs + high_fs + latency_fall_fs;
   assign current = phase1 ? (vin - vcf - vout) / resistance : (vcf - vout) / resistance;
 
   always @(tick)
@@ -135,14 +150,32 @@ module halfrail_loop (
   assign ivcore = iqvcore + (charging ? qvcore / (spread_steps * step) : 0.0);
 
   // PHASE RESISTANCE
-  // Rout = T / (4 Cfly tanh(k / 2)) with k = tau / (R Cfly) and tau = T / 2
-  function automatic real phase_resistance();
-    real floor_rout;
+  // With phases t1 and t2 of one resistance R, a = exp(-t1 / R Cfly) and
+  // b = exp(-t2 / R Cfly), Rout = (1 - a b) / (4 f Cfly (1 - a) (1 - b)).
+  // It rises with R, so R is found by bisection on a log scale.
+  function automatic real output_resistance(input real r, input real t1, input real t2);
+    real a, b;
+    a = $exp(-t1 / (r * cfly));
+    b = $exp(-t2 / (r * cfly));
+    return period * (1 - a * b) / (4 * cfly * (1 - a) * (1 - b));
+  endfunction
+
+  function automatic real phase_resistance(input real t1);
+    real floor_rout, low, high_r, middle;
     floor_rout = period / (4 * cfly);
     // rounding can put a rout given as exactly T / (4 Cfly) just over the floor
     if (rout <= floor_rout * (1 + 1e-9))
       $fatal(1, "rout %g ohm is at or under T / (4 Cfly) = %g ohm", rout, floor_rout);
-    return (period / 2) / (cfly * 2 * $atanh(floor_rout / rout));
+    low = 1e-6;
+    high_r = 1e6;
+    if (output_resistance(high_r, t1, period - t1) < rout)
+      $fatal(1, "rout %g ohm needs a phase resistance over %g ohm", rout, high_r);
+    repeat (200) begin
+      middle = $sqrt(low * high_r);
+      if (output_resistance(middle, t1, period - t1) < rout) low = middle;
+      else high_r = middle;
+    end
+    return $sqrt(low * high_r);
   endfunction
 
   function automatic void check(input string name, input real value, input real least, input real most);
@@ -174,12 +207,16 @@ module halfrail_loop (
     check("offset", offset, -1.0, 1.0);
     check("hysteresis", hysteresis, 0.0, 1.0);
     check("delay", delay, 0.0, 1e-6);
+    check("lag", lag, 0.0, 1e-6);
     check("latency", latency, 0.0, period - high - step);
+    check("latency_fall", latency_fall, 0.0, period - high - step);
+    check("phase 1", high + latency_fall - latency, step, period - step);
+    check("setup", setup, 0.0, period - high - step);
     check("ratio", ratio, 1e-3, 1.0);
     check("rdiv", rdiv, 1.0, 1e12);
     check("vstart", vstart, 0.0, vin);
     check("ten", ten, 0.0, 1.0);
-    resistance = phase_resistance();
+    resistance = phase_resistance(high + latency_fall - latency);
 
     // forward Euler needs the step well inside the phase time constant
     if (step > resistance * cfly * cout / (cfly + cout) / 20)
@@ -192,13 +229,19 @@ module halfrail_loop (
     high_fs = longint'(high * 1e15);
     delay_fs = longint'(delay * 1e15);
     latency_fs = longint'(latency * 1e15);
+    latency_fall_fs = longint'(latency_fall * 1e15);
+    setup_fs = longint'(setup * 1e15);
     enable_fs = longint'(ten * 1e15);
     lower = vref + offset - hysteresis / 2;
     upper = vref + offset + hysteresis / 2;
     decision = 1'b0;            // powers up in skip
     pass = 1'b0;
+    sensed = ratio * vstart;
+    follow = lag > 0 ? 1 - $exp(-step / lag) : 1.0;
     clk = clock_high(0);
+    ahead = clock_high(setup_fs);
     passed = 1'b0;
+    sampled = 1'b0;
     gck_before = 1'b0;
     rise_fs = -1;
     vcf = vstart;
@@ -221,7 +264,7 @@ endmodule
 // PLUSARG TOP LEVEL
 module halfrail;
   real vin, vcore, period, high, cfly, cout, rout, qvin, qvcore, iqvin, iqvcore;
-  real vref, offset, hysteresis, delay, latency, ratio, rdiv, vstart, ten, tstop, step, dtout;
+  real vref, offset, hysteresis, delay, lag, latency, latency_fall, setup, ratio, rdiv, vstart, ten, tstop, step, dtout;
   string schedule, out;
   logic run = 1'b0;
 
@@ -231,7 +274,7 @@ module halfrail;
 
   halfrail_loop loop (
     .run, .vin, .vcore, .period, .high, .cfly, .cout, .rout, .qvin, .qvcore, .iqvin, .iqvcore,
-    .vref, .offset, .hysteresis, .delay, .latency, .ratio, .rdiv, .vstart, .ten, .step,
+    .vref, .offset, .hysteresis, .delay, .lag, .latency, .latency_fall, .setup, .ratio, .rdiv, .vstart, .ten, .step,
     .now, .vout, .fb, .ivin, .ivcore, .gck, .pass, .load, .resistance);
 
   // PLUSARGS
@@ -328,7 +371,10 @@ module halfrail;
     offset     = required("offset");
     hysteresis = required("hysteresis");
     delay      = required("delay");
+    lag        = optional("lag", 0.0);
     latency    = optional("latency", 0.0);
+    latency_fall = optional("latency_fall", 0.0);
+    setup      = optional("setup", 0.0);
     ratio      = required("ratio");
     rdiv       = required("rdiv");
     vstart     = required("vstart");
@@ -357,6 +403,11 @@ module halfrail;
 
   // source currents carry ngspice's sign, negative while the rail delivers
   always @(loop.tick) begin
+    // an unknown would otherwise be written as 0 V
+    if ($isunknown(gck) || $isunknown(pass))
+      $fatal(1, "X on gck or pass at %g s", now * 1e-15);
+    if (vout != vout || vout > 1e3 || vout < -1e3)
+      $fatal(1, "vout = %g V at %g s is not finite", vout, now * 1e-15);
     if (now > stop) begin
       $fclose(table_file);
       $display("halfrail: %0d steps to %g s, phase resistance %.4g ohm",

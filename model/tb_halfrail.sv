@@ -47,12 +47,29 @@ module halfrail_probe (
   end
 endmodule
 
+// Counts the steps after reset on which gck or pass is unknown.
+module halfrail_unknowns (
+  input  longint now,
+  input  logic   gck,
+  input  logic   pass,
+  output int     count
+);
+  initial count = 0;
+
+  always @(now)
+    if (now > 0 && ($isunknown(gck) || $isunknown(pass))) begin
+      if (count == 0) $display("X on gck or pass at %g s (gck %b, pass %b)", now * 1e-15, gck, pass);
+      count++;
+    end
+endmodule
+
 module tb_halfrail;
   // TYPICAL VALUES
   localparam real VIN = 3.3, VCORE = 1.2, CFLY = 2.0e-10, COUT = 9.9e-9, ROUT = 36.0;
   localparam real QVIN = 40e-12, QVCORE = 1.5e-12, IQVIN = 2e-6, IQVCORE = 50e-6;
-  localparam real VREF = 0.6, HYSTERESIS = 4e-3, DELAY = 4.7e-9, RATIO = 0.5, RDIV = 240e3;
-  localparam real LATENCY = 2.5e-9;   // gck to the switches, typical from the stage run
+  localparam real VREF = 0.6, HYSTERESIS = 4e-3, DELAY = 2.0e-9, RATIO = 0.5, RDIV = 240e3;
+  localparam real LAG = 6.7e-9, SETUP = 1.2e-9;          // preamplifier pole, pass ahead of gck
+  localparam real LATENCY = 2.5e-9, LATENCY_FALL = 3.3e-9;   // gck edges to the switches
   localparam real PERIOD = 25e-9, HIGH = 12.4e-9, STEP = 10e-12;
 
   // the specification's start-up limits
@@ -87,11 +104,14 @@ module tb_halfrail;
   halfrail_loop passed (
     .run(passed_run), .vin(VIN), .vcore(VCORE), .period(PERIOD), .high(HIGH), .cfly(CFLY),
     .cout(COUT), .rout(ROUT), .qvin(QVIN), .qvcore(QVCORE), .iqvin(IQVIN), .iqvcore(IQVCORE),
-    .vref(1.0), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .latency(LATENCY), .ratio(RATIO), .rdiv(RDIV),
+    .vref(1.0), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .lag(LAG), .latency(LATENCY), .latency_fall(LATENCY_FALL), .setup(SETUP), .ratio(RATIO), .rdiv(RDIV),
     .vstart(PASSED_VOUT), .ten(0.0), .step(STEP),
     .now(passed_now), .vout(passed_vout), .fb(passed_fb), .ivin(passed_ivin),
     .ivcore(passed_ivcore), .gck(passed_gck), .pass(passed_pass), .load(passed_load),
     .resistance(passed_r));
+
+  int passed_unknowns;
+  halfrail_unknowns passed_x (.now(passed_now), .gck(passed_gck), .pass(passed_pass), .count(passed_unknowns));
 
   halfrail_probe passed_window (
     .now(passed_now), .vout(passed_vout), .gck(passed_gck), .start(0.5e-6), .stop(2e-6),
@@ -104,9 +124,8 @@ module tb_halfrail;
   localparam real STEP_AT = 2e-6, LIGHT = 0.5e-3, HEAVY = 5e-3;
   localparam real TARGET = VREF / RATIO;
   localparam real PULSE_RISE = 2 * CFLY * (VIN - 2 * TARGET) / (COUT + CFLY);
-  localparam real REGULATION = HYSTERESIS / (2 * RATIO) + PULSE_RISE;
   localparam real LOWER_TRIP = (VREF - HYSTERESIS / 2) / RATIO;
-  localparam real DIP = (HEAVY + TARGET / RDIV) * (DELAY + 2 * PERIOD) / COUT;
+  localparam real DIP = (HEAVY + TARGET / RDIV) * (DELAY + LAG + SETUP + 2 * PERIOD) / COUT;
 
   logic   step_run = 1'b0;
   longint step_now;
@@ -119,10 +138,13 @@ module tb_halfrail;
   halfrail_loop load_step (
     .run(step_run), .vin(VIN), .vcore(VCORE), .period(PERIOD), .high(HIGH), .cfly(CFLY),
     .cout(COUT), .rout(ROUT), .qvin(QVIN), .qvcore(QVCORE), .iqvin(IQVIN), .iqvcore(IQVCORE),
-    .vref(VREF), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .latency(LATENCY), .ratio(RATIO), .rdiv(RDIV),
+    .vref(VREF), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .lag(LAG), .latency(LATENCY), .latency_fall(LATENCY_FALL), .setup(SETUP), .ratio(RATIO), .rdiv(RDIV),
     .vstart(TARGET), .ten(0.0), .step(STEP),
     .now(step_now), .vout(step_vout), .fb(step_fb), .ivin(step_ivin), .ivcore(step_ivcore),
     .gck(step_gck), .pass(step_pass), .load(step_load), .resistance(step_r));
+
+  int step_unknowns;
+  halfrail_unknowns step_x (.now(step_now), .gck(step_gck), .pass(step_pass), .count(step_unknowns));
 
   halfrail_probe before_step (
     .now(step_now), .vout(step_vout), .gck(step_gck), .start(0.5e-6), .stop(STEP_AT),
@@ -152,10 +174,13 @@ module tb_halfrail;
   halfrail_loop start_up (
     .run(start_run), .vin(VIN), .vcore(VCORE), .period(PERIOD), .high(HIGH), .cfly(CFLY),
     .cout(COUT), .rout(ROUT), .qvin(QVIN), .qvcore(QVCORE), .iqvin(IQVIN), .iqvcore(IQVCORE),
-    .vref(VREF), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .latency(LATENCY), .ratio(RATIO), .rdiv(RDIV),
+    .vref(VREF), .offset(0.0), .hysteresis(HYSTERESIS), .delay(DELAY), .lag(LAG), .latency(LATENCY), .latency_fall(LATENCY_FALL), .setup(SETUP), .ratio(RATIO), .rdiv(RDIV),
     .vstart(0.0), .ten(ENABLE_AT), .step(STEP),
     .now(start_now), .vout(start_vout), .fb(start_fb), .ivin(start_ivin), .ivcore(start_ivcore),
     .gck(start_gck), .pass(start_pass), .load(start_load), .resistance(start_r));
+
+  int start_unknowns;
+  halfrail_unknowns start_x (.now(start_now), .gck(start_gck), .pass(start_pass), .count(start_unknowns));
 
   halfrail_probe before_enable (
     .now(start_now), .vout(start_vout), .gck(start_gck), .start(0.0), .stop(ENABLE_AT - STEP),
@@ -196,15 +221,18 @@ module tb_halfrail;
     $display("every cycle passed, %g A", PASSED_LOAD);
     check_within("  mean vout, V", passed_mean, 0.99 * PASSED_VOUT, 1.01 * PASSED_VOUT);
     check_within("  pulses in 0.5 to 2 us", passed_pulses, 59, 61);
+    check_within("  steps with X on gck or pass", passed_unknowns, 0, 0);
 
     $display("load step %g to %g A at %g s", LIGHT, HEAVY, STEP_AT);
-    check_within("  mean vout before, V", before_mean, TARGET - REGULATION, TARGET + REGULATION);
+    check_within("  steps with X on gck or pass", step_unknowns, 0, 0);
+    check_within("  mean vout before, V", before_mean, BAND_LOW, BAND_HIGH);
     check_within("  ripple before, V", before_most - before_least, 0.0, PULSE_RISE + 2 * HYSTERESIS);
     check_within("  least vout after, V", dip_least, LOWER_TRIP - DIP, TARGET);
     check_within("  undershoot, V", before_mean - dip_least, 0.0, 0.1);
-    check_within("  mean vout from 3 us, V", after_mean, TARGET - REGULATION, TARGET + REGULATION);
+    check_within("  mean vout from 3 us, V", after_mean, BAND_LOW, BAND_HIGH);
 
     $display("start-up from 0 V into %g A, en at %g s", START_LOAD, ENABLE_AT);
+    check_within("  steps with X on gck or pass", start_unknowns, 0, 0);
     check_within("  gck pulses before en", early_pulses, 0, 0);
     check_within("  time from en to the band, s", reached - ENABLE_AT, 0.0, STARTUP_LIMIT);
     check_within("  peak vout, V", start_peak, BAND_LOW, PEAK_LIMIT);

@@ -44,3 +44,41 @@ def test_read_values_refuses_garbled(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nregulates,tt,one,V,schematic\n")
     with pytest.raises(MeasureError):
         datasheet.read_values(tmp_path / "values.csv")
+
+
+def write_logs(spec, bench, text):
+    for corner in datasheet.CORNERS:
+        folder = spec / bench / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "command.log").write_text(text(corner))
+
+
+MODEL_LOG = ("vin_v = {vin}\nloop_vout_v = 1.21\nloop_ripple_mv = 35\nloop_vout_5ma_v = 1.2\n"
+             "loop_ripple_5ma_mv = 50\n")
+VIN = {"tt": 3.3, "ss_hot": 2.97, "ss_cold": 2.97, "ff_cold": 3.63}
+
+
+def test_loop_points_known_answer(tmp_path):
+    write_logs(tmp_path, "model", lambda corner: MODEL_LOG.format(vin=VIN[corner]))
+    points = datasheet.loop_points(tmp_path)
+    assert points["ff_cold"] == (3.63, [(1, 1.21, 35.0), (5, 1.2, 50.0)])
+    assert points["ss_hot"][0] == 2.97
+
+
+def test_loop_points_refuse_a_missing_or_garbled_figure(tmp_path):
+    write_logs(tmp_path, "model", lambda corner: MODEL_LOG.format(vin=VIN[corner]).replace(
+        "loop_ripple_5ma_mv = 50\n", "" if corner == "ss_cold" else "loop_ripple_5ma_mv = 50\n"))
+    with pytest.raises(KeyError):
+        datasheet.loop_points(tmp_path)
+    write_logs(tmp_path, "model", lambda corner: MODEL_LOG.format(vin="3.3x"))
+    with pytest.raises(MeasureError):
+        datasheet.loop_points(tmp_path)
+
+
+def test_regulation_ripple_in_load_order(tmp_path):
+    write_logs(tmp_path, "regulation",
+               lambda corner: "ripple_5ma_mv = 53\nripple_0p5ma_mv = 41\nripple_2ma_mv = 45\nripple_1ma_mv = 43\n")
+    assert datasheet.regulation_ripple(tmp_path)["tt"] == [41.0, 43.0, 45.0, 53.0]
+    (tmp_path / "regulation" / "tt" / "command.log").unlink()
+    with pytest.raises(MeasureError):
+        datasheet.regulation_ripple(tmp_path)

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from halfrail import fit
@@ -85,56 +87,60 @@ def test_stage_parameters_known_answer():
     period = 25e-9
     result = fit.stage_parameters(vin=3.3, vout=1.2, period=period, iout=10e-3,
                                   ivin=-(5e-3 + 20e-12 / period), ivcore=-20e-6, ivcore_quiet=-5e-6,
-                                  latency=2.5e-9)
+                                  latency=2.5e-9, latency_fall=4.5e-9)
     assert result["rout"] == pytest.approx(45.0, rel=1e-9)
     assert result["qvin"] == pytest.approx(20e-12, rel=1e-9)
     assert result["qvcore"] == pytest.approx(0.375e-12, rel=1e-9)
     assert result["latency"] == 2.5e-9
+    assert result["latency_fall"] == 4.5e-9
 
 
 def test_stage_parameters_catch_a_wrong_share_of_the_input_charge():
     # had the whole of iout T been taken as the phase-1 charge, qvin would be negative
     period = 25e-9
-    result = fit.stage_parameters(3.3, 1.2, period, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9)
+    result = fit.stage_parameters(3.3, 1.2, period, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9, 4.5e-9)
     assert result["qvin"] == pytest.approx(6e-3 * period - 5e-3 * period, rel=1e-9)
     assert result["qvin"] > 0
 
 
 def test_stage_parameters_refuse_currents_of_the_wrong_sign():
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 1.2, 25e-9, -10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9)
+        fit.stage_parameters(3.3, 1.2, 25e-9, -10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9, 4.5e-9)
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, 6e-3, -20e-6, -5e-6, 2.5e-9)
+        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, 6e-3, -20e-6, -5e-6, 2.5e-9, 4.5e-9)
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, -6e-3, 20e-6, -5e-6, 2.5e-9)
+        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, -6e-3, 20e-6, -5e-6, 2.5e-9, 4.5e-9)
 
 
 def test_stage_parameters_refuse_an_output_outside_the_stage_range():
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 0.0, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9)
+        fit.stage_parameters(3.3, 0.0, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9, 4.5e-9)
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 1.7, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9)
+        fit.stage_parameters(3.3, 1.7, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9, 4.5e-9)
 
 
 def test_comparator_parameters_known_answer():
-    result = fit.comparator_parameters(0.603, 0.599, 0.6, hysteresis_mv=4.0, offset_mv=1.0, delay_ns=4.7)
+    result = fit.comparator_parameters(0.603, 0.599, 0.6, hysteresis_mv=4.0, offset_mv=1.0, delay_ns=4.7,
+                                       delay_1mv_ns=4.7)
     assert result["offset"] == pytest.approx(1e-3, abs=1e-12)
     assert result["hysteresis"] == pytest.approx(4e-3, abs=1e-12)
+    # equal delays at 1 and 5 mV leave no lag
     assert result["delay"] == pytest.approx(4.7e-9)
+    assert result["lag"] == 0.0
 
 
 def test_comparator_parameters_keep_the_sign_of_the_offset():
-    result = fit.comparator_parameters(0.601, 0.597, 0.6, 4.0, -1.0, 4.7)
+    result = fit.comparator_parameters(0.601, 0.597, 0.6, 4.0, -1.0, 4.7, 6.0)
     assert result["offset"] == pytest.approx(-1e-3, abs=1e-12)
 
 
 def test_comparator_parameters_refuse_swapped_or_disagreeing_trips():
     with pytest.raises(BenchError):
-        fit.comparator_parameters(0.599, 0.603, 0.6, -4.0, 1.0, 4.7)
+        fit.comparator_parameters(0.599, 0.603, 0.6, -4.0, 1.0, 4.7, 6.0)
     with pytest.raises(BenchError):
-        fit.comparator_parameters(0.603, 0.599, 0.6, 4.0, 2.0, 4.7)
+        fit.comparator_parameters(0.603, 0.599, 0.6, 4.0, 2.0, 4.7, 6.0)
     with pytest.raises(BenchError):
-        fit.comparator_parameters(0.603, 0.599, 0.6, 8.0, 1.0, 4.7)
+        fit.comparator_parameters(0.603, 0.599, 0.6, 8.0, 1.0, 4.7, 6.0)
 
 
 def divider_values(ratios, current=5e-6):
@@ -186,4 +192,52 @@ def test_main_refuses_to_run_outside_signoff(monkeypatch, capsys):
 @pytest.mark.parametrize("latency", [-1e-9, 0.0, 12.5e-9])
 def test_stage_parameters_refuse_a_latency_outside_half_a_period(latency):
     with pytest.raises(BenchError):
-        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, latency)
+        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, latency, 4.5e-9)
+    with pytest.raises(BenchError):
+        fit.stage_parameters(3.3, 1.2, 25e-9, 10e-3, -6e-3, -20e-6, -5e-6, 2.5e-9, latency)
+
+
+# COMPARATOR LAG
+# hysteresis 4 mV: ln(1 + 4 / 2) = ln 3 at 1 mV and ln(1 + 4 / 10) = ln 1.4 at 5 mV
+NEAR, FAR = math.log(3.0), math.log(1.4)
+
+
+def test_comparator_lag_and_delay_give_back_both_delays():
+    lag, fixed = 3e-9, 2e-9
+    d5, d1 = fixed + lag * FAR, fixed + lag * NEAR
+    result = fit.comparator_parameters(0.603, 0.599, 0.6, 4.0, 1.0, 1e9 * d5, 1e9 * d1)
+    assert result["lag"] == pytest.approx(lag, rel=1e-6)
+    assert result["delay"] == pytest.approx(fixed, rel=1e-6)
+    assert result["delay_5mv"] == pytest.approx(d5)
+    assert result["delay_1mv"] == pytest.approx(d1)
+
+
+def test_comparator_lag_cut_where_the_delay_would_go_negative():
+    # 1 ns at 5 mV and 20 ns at 1 mV would need a negative fixed delay
+    result = fit.comparator_parameters(0.603, 0.599, 0.6, 4.0, 1.0, 1.0, 20.0)
+    assert result["delay"] == pytest.approx(0.0, abs=1e-18)
+    assert result["lag"] == pytest.approx(1e-9 / FAR)
+
+
+def test_comparator_delay_falling_with_less_overdrive_gives_no_lag():
+    result = fit.comparator_parameters(0.603, 0.599, 0.6, 4.0, 1.0, 5.0, 4.0)
+    assert result["lag"] == 0.0
+    assert result["delay"] == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("d5, d1", [(0.0, 5.0), (5.0, 0.0), (-1.0, 5.0)])
+def test_comparator_refuses_a_delay_that_is_not_positive(d5, d1):
+    with pytest.raises(BenchError):
+        fit.comparator_parameters(0.603, 0.599, 0.6, 4.0, 1.0, d5, d1)
+
+
+@pytest.mark.parametrize("setup, gck_delay", [(-1.1e-9, 1e-9), (12.5e-9, 1e-9), (0.5e-9, 0.0), (0.5e-9, 13e-9)])
+def test_gate_refuses_a_setup_or_delay_outside_half_a_period(setup, gck_delay):
+    with pytest.raises(BenchError):
+        fit.gate_parameters(setup, gck_delay)
+
+
+def test_gate_samples_pass_ahead_of_gck_by_setup_and_delay():
+    result = fit.gate_parameters(0.5e-9, 1.2e-9)
+    assert result["setup"] == pytest.approx(1.7e-9)
+    assert result["gate_setup"] == 0.5e-9 and result["gck_delay"] == 1.2e-9

@@ -6,8 +6,8 @@ from halfrail import svmodel
 # typical block figures at tt, and the divider's ratio at each code
 TYPICAL = {
     "cfly": 2.0e-10, "cout": 9.9e-9, "rout": 36.0, "qvin": 40e-12, "qvcore": 1.5e-12,
-    "iqvin": 2e-6, "iqvcore": 50e-6, "offset": 0.0, "hysteresis": 4e-3, "delay": 4.7e-9, "latency": 2.5e-9,
-    "rdiv": 240e3, "ratios": [0.6 / (1.155 + 0.006 * code) for code in range(16)],
+    "iqvin": 2e-6, "iqvcore": 50e-6, "offset": 0.0, "hysteresis": 4e-3, "delay": 2.0e-9, "lag": 6.7e-9,
+    "latency": 2.5e-9, "latency_fall": 3.3e-9, "setup": 1.2e-9, "rdiv": 240e3, "ratios": [0.6 / (1.155 + 0.006 * code) for code in range(16)],
 }
 CORNER = {"temp": 25.0, "vdd": 3.3, "vcore": 1.2}
 

@@ -1,8 +1,10 @@
+import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
-from halfrail import figures, svmodel, waves
+from halfrail import figures, modelbench, svmodel, waves
 from halfrail.svmodel import ModelError
 
 # schematic values at tt, 3.3 V
@@ -193,3 +195,92 @@ def test_garbled_table_fails(folder, every_cycle):
         target.writelines(lines[:50] + ["1.0e-9 garbled\n"] + lines[50:])
     with pytest.raises(waves.MeasureError):
         waves.read_table(path)
+
+
+# PLANTED X
+# tests/faults/model_pass_reset_dropped.patch leaves pass out of the model's
+# power-up state, so it is X from reset on.
+ROOT = Path(__file__).resolve().parent.parent
+X_PATCH = ROOT / "tests" / "faults" / "model_pass_reset_dropped.patch"
+
+
+@pytest.fixture(scope="module")
+def patched_model(tmp_path_factory):
+    copy = tmp_path_factory.mktemp("patched")
+    shutil.copytree(ROOT / "model", copy / "model")
+    with open(X_PATCH) as patch:
+        result = subprocess.run(["patch", "-p1", "-d", str(copy)], stdin=patch, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy / "model"
+
+
+def test_x_patch_is_marked_as_a_test_bug():
+    assert X_PATCH.read_text().startswith("Deliberate test bug")
+
+
+def test_testbench_fails_on_planted_x(patched_model):
+    image = patched_model / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_halfrail",
+                    str(patched_model / "halfrail.sv"), str(patched_model / "tb_halfrail.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert result.returncode != 0
+    flagged = [line for line in result.stdout.splitlines() if line.strip().startswith("steps with X")]
+    assert len(flagged) == 3 and all(line.endswith("FAIL") for line in flagged)
+
+
+def test_table_writer_stops_on_planted_x(patched_model, tmp_path):
+    svmodel.compile_model(str(tmp_path), patched_model / "halfrail.sv")
+    with pytest.raises(ModelError, match="X on gck or pass"):
+        svmodel.simulate(str(tmp_path), TYPICAL, [(0.0, 1e-3)], "unknown")
+
+
+# PHASES OF UNEQUAL LENGTH
+# Phase 1 from 2.5 ns after gck rises to 5 ns after it falls leaves 14.9 ns
+# against 10.1 ns. The phase resistance is solved for those times, so the
+# output with every cycle passed must still sit at vin/2 - Rout I.
+def test_unequal_phases_keep_the_output_resistance(folder):
+    table = run(folder, "unequal", schedule=((0.0, LOAD),), vstart=PASSED_VOUT, tstop=1.5e-6,
+                latency=2.5e-9, latency_fall=5e-9, **PASSED)
+    result = figures.regulation(table, 0.5e-6, 1.5e-6, LEVEL)
+    assert result["vout_v"] == pytest.approx(PASSED_VOUT, abs=2e-3)
+
+
+@pytest.mark.parametrize("changes", [{"latency": 3e-9, "latency_fall": 0.0, "high": 3e-9},
+                                     {"latency_fall": 13e-9}, {"setup": 13e-9}, {"lag": -1e-9}])
+def test_phase_and_comparator_times_out_of_range_fail(folder, changes):
+    with pytest.raises(ModelError):
+        run(folder, "times", **changes)
+
+
+# COMPARATOR LAG AND GATE SETUP
+# A lag and a setup hold pass up for longer after the output crosses the upper
+# trip, so at 5 mA a burst takes two cycles where it took one.
+def pulses_a_burst(table):
+    edges = [edge for edge in waves.rising_edges(table["time"], table["v(xdut.gck)"], LEVEL)
+             if 0.5e-6 <= edge <= 2e-6]
+    return len(edges) / len(figures.refresh_starts(edges, 1.5 * 25e-9))
+
+
+def test_lag_and_setup_lengthen_the_bursts(folder):
+    plain = run(folder, "plain_5ma", schedule=((0.0, LOAD),))
+    slow = run(folder, "slow_5ma", schedule=((0.0, LOAD),), delay=2e-9, lag=7e-9, setup=1.5e-9,
+               latency=2.5e-9, latency_fall=3.5e-9)
+    assert pulses_a_burst(plain) < 1.4
+    assert pulses_a_burst(slow) > 1.8
+    assert figures.regulation(slow, 0.5e-6, 2e-6, LEVEL)["ripple_mv"] > \
+        1.2 * figures.regulation(plain, 0.5e-6, 2e-6, LEVEL)["ripple_mv"]
+
+
+# AGREEMENT FIGURES
+@pytest.mark.parametrize("model, loop", [((1.210, 30.0), (1.205, 40.0)), ((1.205, 50.0), (1.210, 40.0))])
+def test_agreement_gives_magnitudes_in_either_order(model, loop):
+    error_mv, ripple_pct = modelbench.agreement({"vout_v": model[0], "ripple_mv": model[1]},
+                                                {"vout_v": loop[0], "ripple_mv": loop[1]})
+    assert error_mv == pytest.approx(5.0)
+    assert ripple_pct == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("ripple", [0.0, -10.0, float("nan")])
+def test_agreement_refuses_a_transistor_ripple_that_is_not_positive(ripple):
+    with pytest.raises(waves.MeasureError):
+        modelbench.agreement({"vout_v": 1.2, "ripple_mv": 30.0}, {"vout_v": 1.2, "ripple_mv": ripple})

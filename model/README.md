@@ -6,13 +6,15 @@
 
 The stage is an ideal 2:1 series-parallel cell with one loop resistance R in either phase.
 
-- Phase 1 (for the high time of gck, from a latency after it rises): i = (vin - vcf - vout) / R flows from vin through Cfly into vout, and Cfly dvcf/dt = i.
+- Phase 1 (from latency after gck rises to latency_fall after it falls): i = (vin - vcf - vout) / R flows from vin through Cfly into vout, and Cfly dvcf/dt = i.
 - Phase 2 (the rest of the period, and every skipped cycle): i = (vcf - vout) / R flows from Cfly into vout, and Cfly dvcf/dt = -i.
 - Output node: Cout dvout/dt = i - iload - vout / rdiv.
-- R is found from the output resistance with every cycle passed, Rout = T / (4 Cfly tanh(k / 2)) with k = T / (2 R Cfly). A rout at or under T / (4 Cfly) is an error.
-- The comparator raises pass once fb = ratio vout falls under vref + offset - hysteresis / 2 and drops it once fb rises over vref + offset + hysteresis / 2, each after the delay. It powers up with pass low.
-- The clock gate samples pass and en at every rising clock edge and passes or skips that whole cycle. The clock starts low and first rises at period - high.
+- R is found from the output resistance with every cycle passed. With phase times t1 and t2 = T - t1, a = exp(-t1 / R Cfly) and b = exp(-t2 / R Cfly), Rout = T (1 - a b) / (4 Cfly (1 - a) (1 - b)), which is solved for R by bisection. A rout at or under T / (4 Cfly) is an error.
+- The comparator's preamplifier is one pole: the sensed input follows fb = ratio vout with the time constant lag. Pass rises once the sensed input falls under vref + offset - hysteresis / 2 and falls once it rises over vref + offset + hysteresis / 2, each a fixed delay later. It powers up with pass low.
+- The clock gate samples pass and en the setup time ahead of every rising clock edge, and passes or skips that whole cycle. The clock starts low and first rises at period - high. gck rises on the clock edge, so setup includes the gate's own delay from clk to gck.
 - vin draws iqvin, the phase-1 current and qvin a pulse. vcore draws iqvcore and qvcore a pulse. Each pulse charge is spread over the first 1 ns of the pulse.
+
+The table writer stops the run on an X on gck or pass, or on a vout that is not finite, so an unknown is never written as 0 V. The testbench runs the model with every cycle passed, through a 0.5 to 5 mA load step and through start-up from 0 V. It fails on any step after reset with an X on gck or pass, and on a regulated mean outside the specification's band (1.176 to 1.224 V). tests/faults/model_pass_reset_dropped.patch leaves pass out of the power-up state, and tests/test_svmodel.py shows that the testbench then ends non-zero and that the writer stops.
 
 ## Parameters
 
@@ -28,8 +30,11 @@ Every parameter is a plusarg in SI units. One without a default must be given, a
 | iqvin, iqvcore | | quiescent currents, A |
 | vref | 0.6 | reference, V |
 | offset, hysteresis | | comparator offset and hysteresis at fb, V |
-| delay | | comparator delay, s |
+| delay | | comparator delay after the preamplifier's pole, s |
+| lag | 0 | time constant of the preamplifier's pole, s |
 | latency | 0 | gck rising to the switches turning on (phase 1 start), s |
+| latency_fall | 0 | gck falling to the main S3 turning on (phase 2 start), s |
+| setup | 0 | time ahead of gck rising at which pass and en are sampled, s |
 | ratio, rdiv | | divider ratio fb / vout, and its total resistance, Ohm |
 | vstart | | vout and the parked Cfly voltage at time 0, V |
 | ten | | time at which en rises, s |
@@ -40,6 +45,21 @@ Every parameter is a plusarg in SI units. One without a default must be given, a
 | out | | table to write |
 
 The load file holds lines of `time_s load_a`, the first at time 0 and the times increasing. Each load holds from its time on. Blank lines and `#` comments are allowed, and a negative load or any other line stops the run.
+
+## Fit
+
+halfrail/fit.py takes every parameter from block runs at the corner, through the corner's models and netlist.
+
+| Parameters | Deck | How |
+|---|---|---|
+| rout, qvin, qvcore, latency, latency_fall | benches/model_stage.sp | stage chain with every cycle passed into vout held at 1.2 V; rout = (vin / 2 - 1.2 V) / iout; latency to the bottom plate rising through 0.6 V, latency_fall to the main S3 gate rising through 2.1 V |
+| offset, hysteresis, delay, lag | benches/model_comparator.sp | trip points on a 12 mV/us triangle; steps from the middle of the window to 5 mV and to 1 mV beyond each trip point give d5 and d1, and delay + lag ln(1 + hysteresis / 2V) fits both |
+| setup | benches/model_gate.sp | pass falling ahead of the clock edge, bisected to 4 ps where the cycle is dropped, plus the delay from clk to gck |
+| iqvin, iqvcore | benches/model_idle.sp | idle converter with vout held 60 mV over the set point |
+| ratio, rdiv | benches/model_divider.sp | operating point at every code |
+| cfly, cout | benches/units.sp | one unit by AC, times the m= of the power stage |
+
+A lag that would need a negative delay is cut to the one that gives d5 alone, and a d1 under d5 gives no lag.
 
 ## Table
 
@@ -56,5 +76,6 @@ The load file holds lines of `time_s load_a`, the first at time 0 and the times 
 
 - The load is a current sink. A resistive load, such as the 240 Ohm of the start-up bench, can only be folded into rdiv, which loads vout and does not set fb.
 - The load changes in steps, so a load edge of 100 ns has to be written as a staircase.
-- Phase 1 starts a fixed latency after gck rises and lasts the clock's high time. The dead time between the phases is not modelled.
+- Phase 1 starts a fixed latency after gck rises and ends when phase 2 starts. The dead time between the phases is not modelled, because the current of phase 1 has settled by then.
+- Each latency, the setup and the comparator's delay and lag are single numbers at the corner. The held output of the stage run (1.2 V) and the 1 and 5 mV steps of the comparator run set them.
 - A 10 us run at 10 ps takes about 8.5 s in Icarus 13 on one core.
