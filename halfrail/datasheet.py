@@ -167,7 +167,7 @@ def plot_efficiency(spec, path):
         line, = axes.semilogx(LOADS_MA, values, label=f"model {corner}")
         regulation = read_figures(spec / "regulation" / corner / "command.log")
         axes.plot([5], [regulation["efficiency_pct"]], "o", color=line.get_color())
-    axes.plot([], [], "ko", label="transistors, regulation bench")
+    axes.plot([], [], "ko", label="transistors, regulation bench, 3.3 V")
     axes.set_xlabel("load (mA)")
     axes.set_ylabel("efficiency (%)")
     axes.set_title("Efficiency at 3.3 V, code 8 (generated)", fontsize=9)

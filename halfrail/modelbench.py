@@ -169,9 +169,14 @@ def run(environment, folder):
     out["sweep_rout_ohm"] = swept["rout"]
     sweeps = ((model_inputs(swept, SWEEP_VIN, corner["vcore"], trim.CENTRE_CODE), ""),
               (params, "corner_"))
+    points = {}
     for inputs, prefix in sweeps:
         for load in SWEEP_LOADS:
-            point = model_point(folder, inputs, load, f"sweep_{prefix}{label(load)}")
+            # at 3.3 V the corner's sweep is the same run
+            key = (tuple(sorted(inputs.items())), load)
+            if key not in points:
+                points[key] = model_point(folder, inputs, load, f"sweep_{prefix}{label(load)}")
+            point = points[key]
             out[f"efficiency_{prefix}{label(load)}_pct"] = point["efficiency_pct"]
             out[f"vout_{prefix}{label(load)}_v"] = point["vout_v"]
             out[f"ripple_{prefix}{label(load)}_mv"] = point["ripple_mv"]

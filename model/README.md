@@ -61,6 +61,21 @@ halfrail/fit.py takes every parameter from block runs at the corner, through the
 
 A lag that would need a negative delay is cut to the one that gives d5 alone, and a d1 under d5 gives no lag.
 
+## Agreement with the transistors
+
+The model bench (halfrail/modelbench.py) fits the model at the corner, runs the transistor loop at code 8 from 1.19 V at 1 mA (window 0.4 to 2 us) and at 5 mA (0.2 to 0.9 us), runs the model over the same windows from the same start, and prints the magnitudes of the differences. The rows model_agreement (locked), model_agreement_5ma (10 mV), model_ripple_1ma and model_ripple_5ma (20 % of the transistor ripple) judge them. The figures below come from `signoff sim signoff/halfrail.toml model --corner CORNER` on each corner, with the drawn core extracted and the power path from the schematic.
+
+| Corner | 1 mA mean, transistors and model | 1 mA ripple | 5 mA mean | 5 mA ripple |
+|---|---|---|---|---|
+| tt | 1.2121 and 1.2125 V (0.45 mV) | 34.6 and 35.1 mV (1.6 %) | 1.2058 and 1.2090 V (3.14 mV) | 53.4 and 52.4 mV (1.8 %) |
+| ss_hot | 1.2110 and 1.2114 V (0.31 mV) | 35.4 and 34.2 mV (3.4 %) | 1.2017 and 1.2018 V (0.16 mV) | 32.7 and 29.9 mV (8.6 %) |
+| ss_cold | 1.2136 and 1.2141 V (0.45 mV) | 38.2 and 37.3 mV (2.4 %) | 1.2021 and 1.2020 V (0.12 mV) | 35.3 and 34.1 mV (3.6 %) |
+| ff_cold | 1.2208 and 1.2209 V (0.10 mV) | 50.7 and 49.7 mV (2.0 %) | 1.2101 and 1.2104 V (0.36 mV) | 53.2 and 51.4 mV (3.4 %) |
+
+The bench also sweeps the model from 0.1 to 5 mA twice. The sweep at 3.3 V gives the datasheet's efficiency curve, with the stage fitted again at 3.3 V and the corner's process and temperature (rout 37.3 Ohm at ss_hot against 40.1 Ohm at 2.97 V). The idle vin current (1 to 4 uA) stays at the corner's supply. The sweep at the corner's own supply gives the datasheet's mean and ripple curves, over which the transistor points of this bench (code 8) and of the regulation bench (trimmed code) are drawn.
+
+The row model_rout holds the fitted rout to the specification's 60 Ohm at ss_hot. With tests/faults/s2_tenth_width.patch applied to a copy of the tree, the same command at ss_hot gave 146.6 Ohm, and the row missed.
+
 ## Table
 
 | Column | Meaning |
