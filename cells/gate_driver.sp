@@ -1,13 +1,15 @@
 .subckt gate_driver h1 h1b h2 h2b hokb g1 g2 g3 g3s g4 vin vss
 
 * PHASE 1 REQUEST
-* a1 rises only with h1 high and every phase-2 gate low. The nMOS on the gates
-* outweigh the four-high pMOS stack, so the NOR trips near 0.8 V, below the
-* point where S3 (source at vout) or S4 can still conduct.
+* a1 rises only with h1 high and every phase-2 gate low. The NOR lets go once
+* the last phase-2 gate falls below 1.16 to 1.51 V (benches/driver_trip.sp),
+* which is above the point where S4 stops conducting. The S1 and S2 tapers
+* after a1 take longer than the rest of that gate's fall, so the switches do
+* not overlap (overlap_charge on the stage bench).
 xa1n1 a1 h1b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size, a1 only has to pull down the NOR
-xa1n2 a1 g3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u so g3 above 0.8 V holds a1 low
-xa1n3 a1 g4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u so g4 above 0.8 V holds a1 low
-xa1n4 a1 g3s vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u so g3s above 0.8 V holds a1 low
+xa1n2 a1 g3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u, a1 trips at 1.26 to 1.51 V on g3
+xa1n3 a1 g4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u, a1 trips at 1.20 to 1.42 V on g4
+xa1n4 a1 g3s vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u, a1 trips at 1.16 to 1.35 V on g3s
 xa1p1 a1p1 h1b vin vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; 5u, four high, still lifts a1 within 0.3 ns at tt
 xa1p2 a1p2 g3 a1p1 vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; matches xa1p1
 xa1p3 a1p3 g4 a1p2 vin sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; matches xa1p1
@@ -30,24 +32,24 @@ xd1n3 g1 c1 vss vss sg13_hv_nmos w=30u l=0.45u ng=6 as=7.2p ad=5.7p ps=42.9u pd=
 xd1p3 g1 c1 vin vin sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 60u lifts g1 to vin, turning S1 off fast
 
 * PHASE 1 GATE SENSE
-* s1 goes low only once g1 is within about 0.8 V of vin (S1 off), so the pMOS
+* s1 goes low only once g1 is within about 1 V of vin (S1 off), so the pMOS
 * is wide and the nMOS long
 xs1p s1 g1 vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; wide, so s1 stays high until g1 is near vin
-xs1n s1 g1 vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long and weak, trips only above about vin - 0.8 V
+xs1n s1 g1 vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long and weak, trips at vin - 0.94 to vin - 1.15 V
 
 * S4 DRIVER
-* a4 rises with h2 high, S1 off (s1 low) and S2 off (g2 below about 0.8 V)
+* a4 rises with h2 high, S1 off (s1 low) and S2 off (g2 below 1.16 to 1.35 V)
 xa4n1 a4 h2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
 xa4n2 a4 s1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; min size NOR input
-xa4n3 a4 g2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u so g2 above 0.8 V holds a4 low
+xa4n3 a4 g2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2u, a4 trips at 1.16 to 1.35 V on g2
 xa4p1 a4p1 h2b vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4u, three high
 xa4p2 a4p2 s1 a4p1 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa4p1
 xa4p3 a4 g2 a4p2 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa4p1
-xd4n1 b4 a4 vss vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; 5u drives the 120u last stage
+xd4n1 b4 a4 vss vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; 5u drives the 56u last stage
 xd4p1 b4 a4 vin vin sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; twice the nMOS
-* S4 is the largest gate (about 1.9 pF)
-xd4n2 g4 b4 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 40u for 1.9 pF of S4 gate
-xd4p2 g4 b4 vin vin sg13_hv_pmos w=80u l=0.4u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; 80u turns S4 on in about 0.4 ns
+* S4 is the largest gate (about 0.9 pF with its strap)
+xd4n2 g4 b4 vss vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; 16u, S4's turn-off sets the longest dead time at ss_hot
+xd4p2 g4 b4 vin vin sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 40u, stronger than the pull-down, keeps S4 turning on early in phase 2
 
 * S4 CONDUCTION SENSE
 * s4 falls once g4 passes about half of vin, where S4 already carries amperes per volt

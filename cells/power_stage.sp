@@ -8,16 +8,18 @@ xs2 cb g2 vout vss sg13_hv_nmos w=360u l=0.45u ng=36 as=71.4p ad=68.4p ps=394.3u
 * S3 top plate to vout, same bias as S2, 360 um in two segments. The main
 * one is enabled only above about 1.05 V at vout. Below that Cfly can hold
 * nearly all of vin after phase 1, and the whole of S3 against S4 would pull
-* the bottom plate to -0.30 V at ff_cold with vout at 0 V.
+* the bottom plate to -0.57 V at tt from an empty output (stage bench with ok
+* held high).
 xs3 ct g3 vout vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.0p ad=38.0p ps=228.2u pd=207.6u
 * Start-up segment, on in every phase 2: 8.5 mA into 1.05 V at ss_hot with
-* vout held there, against the 5 mA load, and -0.14 V on the plate at ff_cold
-* with vout held at 0 V
+* vout held there, against the 5 mA load
 xs3s ct g3s vout vss sg13_hv_nmos w=160u l=0.45u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-* S4 bottom plate to ground, 2.1 kOhm um: 2.3 Ohm. The phase-2 current returns
-* through S4 and its drop is the bottom plate's excursion below ground, so S4
-* is a sixth of the phase-2 resistance.
-xs4 cb g4 vss vss sg13_hv_nmos w=900u l=0.45u ng=90 as=174p ad=171p ps=954.8u pd=934.2u
+* S4 bottom plate to ground, 2.1 kOhm um: 4.7 Ohm. The phase-2 current returns
+* through S4 and its drop is the bottom plate's excursion below ground, worst
+* on the first pulses from an empty output against the start-up segment
+* (-0.25 V at ff_cold). S4 is the largest gate of the stage, so it is held to
+* about a quarter of the phase-2 resistance.
+xs4 cb g4 vss vss sg13_hv_nmos w=450u l=0.45u ng=45 as=87p ad=87p ps=477u pd=477u
 
 * FLYING CAPACITOR
 * 25 units of the largest MIM PCell (8 pF), nothing drawn under the plates.

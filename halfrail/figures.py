@@ -152,30 +152,39 @@ def on_intervals(time, margin):
     return list(zip(edges[0::2], edges[1::2]))
 
 
-# thresholds at the switch gates: S1 on below vin - 0.5 V, S2 and both S3 segments on above
-# vout + 0.9 V, S4 on above 0.4 V
+PHASE_ONE = ("s1", "s2")
+PHASE_TWO = ("s3", "s3s", "s4")
+
+
+# Thresholds at the switch gates, each taken from the terminal that acts as the
+# source at that moment. On entry into phase 1 the bottom plate sits below vout,
+# so S2 turns on at cb + 0.9 V, and S4 turns on 0.4 V above the lower of ground
+# and cb.
 def switch_margins(table):
     vin = waves.column(table, "v(vin)")
     vout = waves.column(table, "v(vout)")
+    top = waves.column(table, "v(xdut.xstage.ct)")
+    bottom = waves.column(table, "v(xdut.xstage.cb)")
     return {
-        "s1": (vin - 0.5) - waves.column(table, "v(xdut.g1)"),
-        "s2": waves.column(table, "v(xdut.g2)") - (vout + 0.9),
-        "s3": waves.column(table, "v(xdut.g3)") - (vout + 0.9),
-        "s3s": waves.column(table, "v(xdut.g3s)") - (vout + 0.9),
-        "s4": waves.column(table, "v(xdut.g4)") - 0.4,
+        "s1": (np.maximum(vin, top) - 0.5) - waves.column(table, "v(xdut.g1)"),
+        "s2": waves.column(table, "v(xdut.g2)") - (np.minimum(vout, bottom) + 0.9),
+        "s3": waves.column(table, "v(xdut.g3)") - (np.minimum(vout, top) + 0.9),
+        "s3s": waves.column(table, "v(xdut.g3s)") - (np.minimum(vout, top) + 0.9),
+        "s4": waves.column(table, "v(xdut.g4)") - (np.minimum(0.0, bottom) + 0.4),
     }
 
 
-def dead_times(time, intervals, start, stop, first=("s1", "s2"), second=("s3", "s3s", "s4")):
-    """Gaps between the last switch of one phase turning off and the first of the other turning on.
+def dead_times(time, intervals, start, stop, first=PHASE_ONE, second=PHASE_TWO):
+    """Phase changes between the last switch of one phase turning off and the first of the other turning on.
 
-    Negative values are overlap. Returns the gaps and, for each entry into the
-    second phase, how long S4 conducted before S3.
+    Returns the changes as (last turn-off, first turn-on, entered phase), whose
+    difference is the dead time (negative where they overlap), and, for each
+    entry into the second phase, how long S4 conducted before S3.
     """
     # each phase change is keyed by the last turn-off of the leaving phase
     changes = {}
     s4_leads = []
-    for leaving, entering in ((first, second), (second, first)):
+    for leaving, entering, phase in ((first, second, 2), (second, first, 1)):
         for switch in entering:
             for on_start, _ in intervals[switch]:
                 if not start <= on_start <= stop:
@@ -185,16 +194,39 @@ def dead_times(time, intervals, start, stop, first=("s1", "s2"), second=("s3", "
                 if ends:
                     last_off = max(ends)
                     key = round(last_off * 1e12)
-                    changes[key] = min(changes.get(key, np.inf), on_start - last_off)
-    gaps = list(changes.values())
+                    if key not in changes or on_start < changes[key][1]:
+                        changes[key] = (last_off, on_start, phase)
     for segment in ("s3", "s3s"):
         for on_start, _ in intervals[segment]:
             if start <= on_start <= stop:
                 before = [begin for begin, _ in intervals["s4"] if begin <= on_start + 5e-9]
                 s4_leads.append(on_start - max(before) if before else -np.inf)
-    if not gaps:
+    if not changes:
         raise MeasureError("no phase change between start and stop")
-    return gaps, s4_leads
+    return sorted(changes.values()), s4_leads
+
+
+def overlap_charges(time, currents, changes, start, stop):
+    """Charge that opposite switches carry at once, for each phase change.
+
+    For each pair of a phase-1 and a phase-2 switch the smaller of their two
+    channel currents flows through both, and its integral is the pair's overlap
+    charge. The pairs are summed. Each phase change owns the time from halfway
+    to the change before it to halfway to the one after, and the first and last
+    are cut at start and stop. Returns a list of (entered phase, charge).
+    """
+    both = np.zeros_like(time)
+    for one in PHASE_ONE:
+        for two in PHASE_TWO:
+            both = both + np.minimum(np.abs(currents[one]), np.abs(currents[two]))
+    centres = [0.5 * (last_off + on_start) for last_off, on_start, _ in changes]
+    bounds = [start] + [0.5 * (a + b) for a, b in zip(centres, centres[1:])] + [stop]
+    charges = []
+    for (_, _, phase), low, high in zip(changes, bounds, bounds[1:]):
+        if high <= low:
+            raise MeasureError("phase changes out of order or outside the window")
+        charges.append((phase, waves.mean(time, both, low, high) * (high - low)))
+    return charges
 
 
 def settled_mean(time, values, edges):
@@ -216,7 +248,7 @@ def settled_mean(time, values, edges):
 
 
 def stage(table, start, stop, level, load_a):
-    """Output resistance with every cycle passed, and order and dead time at the switch gates."""
+    """Output resistance with every cycle passed, order, dead time and overlap charge at the switches."""
     (first, last), pulses = pulse_window(table, start, stop, level)
     time = waves.column(table, "time")
     edges = [e for e in waves.rising_edges(time, waves.column(table, "v(xdut.gck)"), level)
@@ -226,7 +258,14 @@ def stage(table, start, stop, level, load_a):
     if load_a <= 0:
         raise MeasureError("output resistance needs a positive load")
     intervals = {name: on_intervals(time, margin) for name, margin in switch_margins(table).items()}
-    gaps, s4_leads = dead_times(time, intervals, first, last)
+    changes, s4_leads = dead_times(time, intervals, first, last)
+    gaps = [on_start - last_off for last_off, on_start, _ in changes]
+    currents = {name: waves.column(table, f"i_{name}") for name in PHASE_ONE + PHASE_TWO}
+    charges = overlap_charges(time, currents, changes, first, last)
+    into_two = [charge for phase, charge in charges if phase == 2]
+    into_one = [charge for phase, charge in charges if phase == 1]
+    if not into_two or not into_one:
+        raise MeasureError("the window holds no phase change of one direction")
     cb = waves.span(time, waves.column(table, "v(xdut.xstage.cb)"), first, last)[1]
     periods = len([e for e in waves.rising_edges(time, waves.column(table, "v(xdut.gck)"), level)
                    if first <= e < last])
@@ -238,6 +277,9 @@ def stage(table, start, stop, level, load_a):
         "s4_lead_min_ns": 1e9 * min(s4_leads),
         "cb_min_v": float(cb.min()),
         "input_charge_pc": 1e12 * charge / periods,
+        "overlap_into_2_pc": 1e12 * max(into_two),
+        "overlap_into_1_pc": 1e12 * max(into_one),
+        "overlap_max_pc": 1e12 * max(into_two + into_one),
     }
 
 
@@ -345,6 +387,8 @@ def main(argv=None):
     parser.add_argument("--enable", type=float, default=0.0, help="enable edge, s")
     parser.add_argument("--vstart", type=float, default=None,
                         help="vout that the deck's .ic sets, V; the first sample must hold it")
+    parser.add_argument("--vstart-from", default=None,
+                        help="column whose first sample is the vout that the deck's .ic sets")
     args = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table)
@@ -352,6 +396,8 @@ def main(argv=None):
         table = waves.read_table(path)
         if args.vstart is not None:
             check_start(table, args.vstart)
+        if args.vstart_from is not None:
+            check_start(table, float(waves.column(table, args.vstart_from)[0]))
         if args.kind == "regulation":
             figures = regulation(table, args.start, args.stop, args.level)
             if args.load > 0:

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -143,22 +145,31 @@ def test_settled_mean_extrapolates_exponential():
     assert figures.settled_mean(time, rising, edges) == pytest.approx(1.25, abs=2e-4)
 
 
-def stage_table(overlap=0.0):
-    """Phase 1 from 0 to 11 ns, phase 2 from 13 ns to 24 ns, each 25 ns; S4 leads S3 by 0.5 ns and its start-up segment by 0.8 ns."""
+def stage_table(overlap=0.0, late_overlap=0.0, vstart=1.2):
+    """Phase 1 from 0 to 11 ns, phase 2 from 13 ns to 24 ns, each 25 ns; S4 leads S3 by 0.5 ns and its start-up segment by 0.8 ns.
+
+    overlap moves every entry into phase 2 earlier and late_overlap every exit
+    from it later. S1 and S2 carry 10 mA while on, S4 20 mA, each S3 segment 5 mA.
+    """
     time = np.linspace(0, 500e-9, 50001)
     phase = time % 25e-9
     high = 3.3
-    on1 = (phase >= 0) & (phase < 11e-9 + overlap)
+    on1 = (phase < 11e-9 + overlap) | (phase >= 25e-9 - late_overlap)
     on4 = (phase >= 13e-9 - overlap) & (phase < 24e-9)
     on3 = (phase >= 13.5e-9 - overlap) & (phase < 24e-9)
     on3s = (phase >= 13.8e-9 - overlap) & (phase < 24e-9)
     ones = np.ones_like(time)
-    return {"time": time, "v(vin)": high * ones, "v(vout)": 1.2 * ones,
+    return {"time": time, "v(vin)": high * ones, "v(vout)": vstart * ones,
+            "ic_vout": 1.2 * ones,
             "v(xdut.g1)": np.where(on1, 0.0, high), "v(xdut.g2)": np.where(on1, high, 0.0),
             "v(xdut.g3)": np.where(on3, high, 0.0), "v(xdut.g4)": np.where(on4, high, 0.0),
             "v(xdut.g3s)": np.where(on3s, high, 0.0),
-            "v(xdut.gck)": np.where(on1, 1.2, 0.0), "v(xdut.xstage.cb)": -0.1 * on4,
-            "i(vvin)": -2e-3 * ones}
+            "v(xdut.gck)": np.where(phase < 11e-9, 1.2, 0.0),
+            "v(xdut.xstage.ct)": np.where(on1, high, 1.2), "v(xdut.xstage.cb)": -0.1 * on4,
+            "i(vvin)": -2e-3 * ones,
+            "i_s1": np.where(on1, -10e-3, 0.0), "i_s2": np.where(on1, 10e-3, 0.0),
+            "i_s3": np.where(on3, 5e-3, 0.0), "i_s3s": np.where(on3s, 5e-3, 0.0),
+            "i_s4": np.where(on4, -20e-3, 0.0)}
 
 
 def test_stage_dead_time_and_order():
@@ -169,11 +180,105 @@ def test_stage_dead_time_and_order():
     assert result["cb_min_v"] == pytest.approx(-0.1)
     assert result["rout_ohm"] == pytest.approx((1.65 - 1.2) / 5e-3, rel=1e-3)
     assert result["input_charge_pc"] == pytest.approx(2e-3 * 25e-9 * 1e12, rel=1e-3)
+    assert result["overlap_max_pc"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_stage_overlap_is_negative_dead_time():
     result = figures.stage(stage_table(overlap=2.5e-9), 50e-9, 450e-9, 0.6, 5e-3)
     assert result["dead_min_ns"] < -0.5
+
+
+def test_stage_overlap_charge_known_answer():
+    # phase 1 runs to 13.5 ns, S4 from 10.5 ns, S3 from 11 ns, S3s from 11.3 ns:
+    # 10 mA x 3 ns twice, 5 mA x 2.5 ns twice and 5 mA x 2.2 ns twice
+    result = figures.stage(stage_table(overlap=2.5e-9), 50e-9, 450e-9, 0.6, 5e-3)
+    assert result["overlap_into_2_pc"] == pytest.approx(60 + 25 + 22, rel=0.01)
+    assert result["overlap_into_1_pc"] == pytest.approx(0.0, abs=1e-9)
+    assert result["overlap_max_pc"] == pytest.approx(107, rel=0.01)
+
+
+def test_stage_overlap_charge_either_direction():
+    # phase 1 back at 23 ns, phase 2 on to 24 ns: S1 and S2 each meet S4
+    # (10 mA, the smaller), S3 and S3s for 1 ns
+    late = figures.stage(stage_table(late_overlap=2e-9), 50e-9, 450e-9, 0.6, 5e-3)
+    assert late["overlap_into_1_pc"] == pytest.approx(2 * (10 + 5 + 5), rel=0.02)
+    assert late["overlap_into_2_pc"] == pytest.approx(0.0, abs=1e-9)
+    assert late["overlap_max_pc"] == pytest.approx(40, rel=0.02)
+    both = figures.stage(stage_table(overlap=2.5e-9, late_overlap=2e-9), 50e-9, 450e-9, 0.6, 5e-3)
+    assert both["overlap_max_pc"] == pytest.approx(107, rel=0.01)
+    assert both["overlap_into_1_pc"] == pytest.approx(40, rel=0.02)
+
+
+def test_stage_overlap_charge_needs_the_currents():
+    table = stage_table()
+    del table["i_s4"]
+    with pytest.raises(MeasureError):
+        figures.stage(table, 50e-9, 450e-9, 0.6, 5e-3)
+
+
+def test_stage_overlap_picks_the_worst_change():
+    # 1 A through S1 and S4 for 1 ns in one phase change only: early in the
+    # window into phase 2, then late in the window into phase 1
+    for when, into in ((110e-9, "overlap_into_2_pc"), (374.5e-9, "overlap_into_1_pc")):
+        table = stage_table()
+        burst = (table["time"] > when) & (table["time"] < when + 1e-9)
+        table["i_s1"] = np.where(burst, -1.0, table["i_s1"])
+        table["i_s4"] = np.where(burst, 1.0, table["i_s4"])
+        result = figures.stage(table, 50e-9, 450e-9, 0.6, 5e-3)
+        # 1000 pC, and up to 10 pC more where S2 also meets the 1 A of S4
+        assert result["overlap_max_pc"] == pytest.approx(1005, abs=6)
+        assert result[into] == result["overlap_max_pc"]
+
+
+def test_stage_s2_judged_against_the_bottom_plate():
+    # S2's gate ramps 1 V/ns from 25 ns; with cb at -0.05 V it conducts at 0.85 V
+    # (25.85 ns), with vout at 1.2 V it would be 27.1 ns. S4 turns off at 24 ns.
+    table = stage_table()
+    time = table["time"]
+    phase = time % 25e-9
+    table["v(xdut.g2)"] = np.where(phase < 11e-9, np.minimum(3.3, phase * 1e9), 0.0)
+    table["v(xdut.g1)"] = 3.3 * np.ones_like(time)
+    table["v(xdut.xstage.cb)"] = np.where(phase < 13e-9, -0.05, -0.1)
+    result = figures.stage(table, 50e-9, 450e-9, 0.6, 5e-3)
+    assert result["dead_min_ns"] == pytest.approx(1.85, abs=0.02)
+
+
+def test_stage_s4_judged_against_the_bottom_plate():
+    # g4 falls 1 V/ns from 24 ns with cb at -0.2 V, so S4 stops at g4 = 0.2 V
+    # (27.1 ns), not at 0.4 V (26.9 ns)
+    table = stage_table()
+    time = table["time"]
+    phase = time % 25e-9
+    falling = (phase >= 24e-9) | (phase < 3e-9)
+    since = np.where(phase >= 24e-9, phase - 24e-9, phase + 1e-9)
+    g4 = np.where(falling, np.maximum(0.0, 3.3 - since * 1e9), table["v(xdut.g4)"])
+    table["v(xdut.g4)"] = g4
+    table["v(xdut.xstage.cb)"] = np.where(falling | (phase >= 13e-9), -0.2, 0.0)
+    # S1 and S2 back on at 29 ns
+    on1 = (phase >= 4e-9) & (phase < 11e-9)
+    table["v(xdut.g1)"] = np.where(on1, 0.0, 3.3)
+    table["v(xdut.g2)"] = np.where(on1, 3.3, 0.0)
+    result = figures.stage(table, 50e-9, 450e-9, 0.6, 5e-3)
+    assert result["dead_min_ns"] == pytest.approx(1.9, abs=0.02)
+
+
+def test_main_stage_fails_when_the_ic_was_dropped(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = ["stage", "stage.txt", "--start", "50e-9", "--stop", "450e-9", "--level", "0.6",
+                 "--load", "5e-3", "--vstart-from", "ic_vout"]
+    for vstart, code in ((1.2, 0), (0.0, 1)):
+        table = stage_table(vstart=vstart)
+        names = list(table)
+        rows = np.column_stack([table[name] for name in names])
+        np.savetxt(tmp_path / "stage.txt", rows, header=" ".join(names), comments="")
+        assert figures.main(arguments) == code
+    assert "not at the 1.2000 V" in capsys.readouterr().err
+    # a table without the .ic column fails too
+    del table["ic_vout"]
+    names = list(table)
+    np.savetxt(tmp_path / "stage.txt", np.column_stack([table[n] for n in names]),
+               header=" ".join(names), comments="")
+    assert figures.main(arguments) == 1
 
 
 def noload_table(pulses=(0.1e-6,)):
@@ -298,3 +403,23 @@ def test_check_start_holds_the_initial_condition():
         figures.check_start(empty, 1.19)
     with pytest.raises(MeasureError):
         figures.check_start({"time": table["time"]}, 1.19)
+
+
+def test_s3_early_driver_is_the_product_driver():
+    # the variant's copy may differ from cells/gate_driver.sp only in its name, its
+    # extra pin and the h3b inputs of the two S3 NORs
+    root = Path(__file__).resolve().parents[1]
+    product = (root / "cells" / "gate_driver.sp").read_text()
+    deck = (root / "benches" / "stage_s3_early.sp").read_text()
+    begin = deck.index(".subckt gate_driver_s3_early")
+    copy = deck[begin:deck.index(".ends gate_driver_s3_early", begin)].splitlines()
+    original = product[:product.index(".ends gate_driver")].splitlines()
+    assert len(copy) == len(original)
+    moved = 0
+    for mine, theirs in zip(copy[1:], original[1:]):
+        if mine != theirs:
+            assert mine.split()[0] in ("xa3n1", "xa3p1", "xa5n1", "xa5p1")
+            assert mine.replace(" h3b ", " h2b ", 1) == theirs
+            moved += 1
+    assert moved == 4
+    assert copy[0].replace(" h3b", "", 1).replace("gate_driver_s3_early", "gate_driver") == original[0]
