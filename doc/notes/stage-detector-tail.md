@@ -10,4 +10,4 @@ The tail is one 1u/5u finger, 1 uA as its comment says. The detector only steers
 
 ## Result
 
-See the table in doc/notes/stage-s4-resize.md for the no-load and start-up runs made after both changes.
+The noload bench at tt and 3.63 V (`signoff sim signoff/halfrail.toml noload --corner tt --at vdd=3.63`, extracted core, schematic detector and stage) gives 60.90 uA against 62.9 uA in the CI run of cc42177, with 58.09 uA idle and a 282 pC refresh every 95.2 us. That run already has S4 at 450 um (doc/notes/stage-s4-resize.md), so the 2.0 uA saved belongs to both changes. The start-up at tt (0.774 us, peak 1.228 V) and at ss_hot (1.148 us), where the detector enables the main segment of S3, are as before.

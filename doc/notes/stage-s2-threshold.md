@@ -29,3 +29,5 @@ Stage bench, schematic stage with the extracted non-overlap and clock gate, S4 s
 | ss_hot | 1.267 ns | 1.29 ns |
 
 dead_time_min now holds 0.105 ns of margin at ff_cold, against 0.14 ns by the old rule.
+
+With S4 at 450 um the shortest dead time is 0.418 ns at ff_cold and the longest 1.369 ns at ss_hot (doc/notes/stage-s4-resize.md).

@@ -1,0 +1,31 @@
+# S4 resized for efficiency at typical
+
+## Why
+
+At 3.3 V and 5 mA the converter lost about 0.9 mW of its 9.4 mW to gate charge, and S4 at 900 um held about 37 % of the switched gate. S4 was sized for the bottom-plate excursion before the 160 um start-up segment existed. Phase 2 has resistance to spare at ss_hot (about 15 Ohm against 24 Ohm in phase 1), so S4 can grow in resistance without moving the output resistance much. The efficiency at tt was 63.65 % in the CI run of cc42177, against the 65 % goal.
+
+## What was tried
+
+Each line is the stage bench (schematic stage, extracted non-overlap and clock gate) or the regulation bench (extracted core, schematic stage), with the detector tail already at 1 uA.
+
+| S4, last driver stage (n/p) | stage_rout ss_hot | Dead time into phase 1, ss_hot and ff_cold | Plate, stage ss_hot | Input charge a pulse, ss_hot | Efficiency tt | Plate at start-up, tt |
+|---|---|---|---|---|---|---|
+| 900 um, 40u/80u (before) | 41.15 Ohm | 1.267 and 0.405 ns | -0.146 V | 83.5 pC | 63.65 % (CI) | not run |
+| 600 um, 30u/60u | 41.40 Ohm | 1.405 and 0.465 ns | -0.120 V | 81.2 pC | 64.53 % | -0.186 V |
+| 450 um, 20u/40u | 41.74 Ohm | 1.458 ns at ss_hot | -0.099 V | 79.8 pC | not run | not run |
+| 450 um, 14u/40u | 41.71 Ohm | 1.302 and 0.378 ns | -0.087 V | 79.8 pC | not run | not run |
+| 450 um, 16u/40u (kept) | 41.72 Ohm | 1.369 and 0.418 ns | -0.092 V | 79.8 pC | 65.03 % | -0.249 V |
+
+A smaller S4 turns off sooner after the phase-2 request falls, while S1 and S2 still wait for the phase-1 request, so the dead time into phase 1 grows at every corner. The last stage's pull-down sets it. 16u puts the shortest dead time (ff_cold) back above the 0.405 ns it had, and leaves 0.13 ns under the 1.5 ns limit at ss_hot. The pull-up stays at 40u, so S4 still leads S3 by 0.52 to 1.03 ns.
+
+The plate on the stage bench improves as S4 shrinks, because there the minimum comes from the charge that S2's gate couples into cb as it turns off. The plate on the first pulses of a start-up is different. There Cfly holds nearly all of vin, vout is near 0 V, and the phase-2 current returns through S4 against the start-up segment alone, so the excursion grows with S4's resistance.
+
+## Result and what was traded
+
+S4 is 450 um with a 16u/40u last stage. The efficiency at tt is 65.03 % (regulation bench, extracted core), which meets the goal by 0.03 points. Against the 600 um run, the trim code (6), the means at tt (1.1961 to 1.2027 V) and the start-up time (0.774 us) moved by at most 0.2 mV and 5 ns, and ripple at 5 mA is 53.0 mV.
+
+- At ss_hot the regulation bench gives 64.17 % (62.7 % in CI), a mean of 1.1955 V at 5 mA (1.1952 V in CI) and a start-up in 1.148 us, with the plate at -0.235 V during start-up.
+- The start-up plate is the price. The regulation bench gives -0.249 V at tt. A short run of the stage deck with ok held low and every node starting at 0 V (plain ngspice on copies of the stage runs, 0.4 us) gave -0.248 V at tt, so it stands for the regulation start-up, and -0.176 V at ss_cold, -0.234 V at ss_hot and -0.254 V at ff_cold. plate_min_startup keeps 0.046 V of margin, where it had 0.141 V.
+- The same start-up excursion adds to the voltage from S4's gate to its drain. input_startup_device_peak reads 3.892 V at ff_cold (S4), where it read 3.83 V, and input_short_device_peak 3.873 V, both against 3.99 V. The input peaks themselves are 3.689 and 3.691 V, as before.
+- stage_rout at ss_hot rises by 0.57 Ohm to 41.72 Ohm (18.28 Ohm of margin).
+- dead_time_max at ss_hot keeps 0.13 ns of margin, where it had 0.21 ns on the same threshold rule.
