@@ -17,8 +17,8 @@ xs3s ct g3s vout vss sg13_hv_nmos w=160u l=0.45u ng=16 as=33.4p ad=30.4p ps=186.
 * S4 bottom plate to ground, 2.1 kOhm um: 4.7 Ohm. The phase-2 current returns
 * through S4 and its drop is the bottom plate's excursion below ground, worst
 * on the first pulses from an empty output against the start-up segment
-* (-0.25 V at ff_cold). S4 is the largest gate of the stage, so it is held to
-* about a quarter of the phase-2 resistance.
+* (-0.286 V at ff_cold, 14 mV inside the plate row). S4 is the largest gate of
+* the stage, so it is held to about a quarter of the phase-2 resistance.
 xs4 cb g4 vss vss sg13_hv_nmos w=450u l=0.45u ng=45 as=87p ad=87p ps=477u pd=477u
 
 * FLYING CAPACITOR

@@ -24,8 +24,8 @@ The plate on the stage bench improves as S4 shrinks, because there the minimum c
 
 S4 is 450 um with a 16u/40u last stage. The efficiency at tt is 65.03 % (regulation bench, extracted core), which meets the goal by 0.03 points. Against the 600 um run, the trim code (6), the means at tt (1.1961 to 1.2027 V) and the start-up time (0.774 us) moved by at most 0.2 mV and 5 ns, and ripple at 5 mA is 53.0 mV.
 
-- At ss_hot the regulation bench gives 64.17 % (62.7 % in CI), a mean of 1.1955 V at 5 mA (1.1952 V in CI) and a start-up in 1.148 us, with the plate at -0.235 V during start-up.
-- The start-up plate is the price. The regulation bench gives -0.249 V at tt. A short run of the stage deck with ok held low and every node starting at 0 V (plain ngspice on copies of the stage runs, 0.4 us) gave -0.248 V at tt, so it stands for the regulation start-up, and -0.176 V at ss_cold, -0.234 V at ss_hot and -0.254 V at ff_cold. plate_min_startup keeps 0.046 V of margin, where it had 0.141 V.
+- The efficiency rises at every corner run: 64.17 % at ss_hot (62.7 % in CI), 64.92 % at ss_cold and 65.12 % at ff_cold. The trimmed means stay at 1.1955 to 1.2084 V (ss_hot), 1.1953 to 1.2062 V (ss_cold) and 1.1980 to 1.2112 V (ff_cold), start-up takes 0.68 to 1.15 us with a peak of at most 1.229 V, and ripple is at most 51.4 mV (ff_cold).
+- The start-up plate is the price. The regulation bench gives -0.249 V at tt, -0.235 V at ss_hot, -0.177 V at ss_cold and -0.286 V at ff_cold, so plate_min_startup keeps 14 mV of margin at ff_cold, where it had 141 mV (worst -0.159 V at ss_cold in CI). A short run of the stage deck with ok held low and every node starting at 0 V (plain ngspice on copies of the stage runs, 0.4 us) read -0.248 V at tt and -0.254 V at ff_cold, so it serves for a quick look but reads 32 mV kind at ff_cold. S4 at 600 um with a 30u/60u last stage is the fallback if this margin is judged too thin: 64.53 % at tt and -0.186 V on the plate at tt, its other corners not run.
 - The same start-up excursion adds to the voltage from S4's gate to its drain. input_startup_device_peak reads 3.892 V at ff_cold (S4), where it read 3.83 V, and input_short_device_peak 3.873 V, both against 3.99 V. The input peaks themselves are 3.689 and 3.691 V, as before.
 - stage_rout at ss_hot rises by 0.57 Ohm to 41.72 Ohm (18.28 Ohm of margin).
 - dead_time_max at ss_hot keeps 0.13 ns of margin, where it had 0.21 ns on the same threshold rule.
