@@ -121,11 +121,11 @@ xa4n3 a4 g2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xa4p1 a4p1 h2b vin vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4u, three high
 xa4p2 a4p2 s1 a4p1 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa4p1
 xa4p3 a4 g2 a4p2 vin sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches xa4p1
-xd4n1 b4 a4 vss vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; 5u drives the 56u last stage
+xd4n1 b4 a4 vss vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; 5u drives the 120u last stage
 xd4p1 b4 a4 vin vin sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; twice the nMOS
-* S4 is the largest gate (about 0.9 pF with its strap)
-xd4n2 g4 b4 vss vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; 16u, S4's turn-off sets the longest dead time at ss_hot
-xd4p2 g4 b4 vin vin sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 40u, stronger than the pull-down, keeps S4 turning on early in phase 2
+* S4 is the largest gate (about 1.9 pF)
+xd4n2 g4 b4 vss vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 40u for 1.9 pF of S4 gate
+xd4p2 g4 b4 vin vin sg13_hv_pmos w=80u l=0.4u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; 80u turns S4 on in about 0.4 ns
 
 * S4 CONDUCTION SENSE
 * s4 falls once g4 passes about half of vin, where S4 already carries amperes per volt

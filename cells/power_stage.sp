@@ -14,12 +14,13 @@ xs3 ct g3 vout vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.0p ad=38.0p ps=228.2u
 * Start-up segment, on in every phase 2: 8.5 mA into 1.05 V at ss_hot with
 * vout held there, against the 5 mA load
 xs3s ct g3s vout vss sg13_hv_nmos w=160u l=0.45u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-* S4 bottom plate to ground, 2.1 kOhm um: 4.7 Ohm. The phase-2 current returns
+* S4 bottom plate to ground, 2.1 kOhm um: 2.3 Ohm. The phase-2 current returns
 * through S4 and its drop is the bottom plate's excursion below ground, worst
-* on the first pulses from an empty output against the start-up segment
-* (-0.286 V at ff_cold, 14 mV inside the plate row). S4 is the largest gate of
-* the stage, so it is held to about a quarter of the phase-2 resistance.
-xs4 cb g4 vss vss sg13_hv_nmos w=450u l=0.45u ng=45 as=87p ad=87p ps=477u pd=477u
+* on the first pulses from an empty output against the start-up segment, so S4
+* is a sixth of the phase-2 resistance. At 450 um the efficiency at tt met its
+* goal by 0.03 points, but the plate reached -0.286 V at ff_cold
+* (doc/notes/stage-s4-resize.md).
+xs4 cb g4 vss vss sg13_hv_nmos w=900u l=0.45u ng=90 as=174p ad=171p ps=954.8u pd=934.2u
 
 * FLYING CAPACITOR
 * 25 units of the largest MIM PCell (8 pF), nothing drawn under the plates.

@@ -22,3 +22,5 @@ Stage benches with S4 at 450 um (schematic stage, extracted non-overlap and cloc
 | ss_hot | 1.2e-4 pC | 1.2e-4 pC | 0.614 ns | 1.034 and 1.034 ns | 1.162 and 1.163 ns |
 
 The rows of the S3-early deck can fail. On a copy of its first tt run with the s4 input of both S3 NORs tied off (plain ngspice), S3 led S4 by 0.74 ns, the plate fell to -0.353 V and the dead time read -0.08 ns, while the overlap charge stayed under its bound at 0.062 pC. So s4_before_s3_s3_early and plate_min_s3_early catch a lost interlock, and overlap_charge catches a late turn-off.
+
+With S4 back at 900 um and its 40u/80u last stage (`signoff sim signoff/halfrail.toml stage stage_s3_early --corner ss_hot,ff_cold`), the overlap charge is 1.3e-4 pC at ss_hot and 5e-6 pC at ff_cold on both decks, the S3 request leads by 0.57 to 0.61 ns, S4 leads S3 by 0.52 to 1.05 ns, the dead time runs 0.405 to 1.292 ns and the plate stays above -0.146 V.

@@ -29,3 +29,7 @@ S4 is 450 um with a 16u/40u last stage. The efficiency at tt is 65.03 % (regulat
 - The same start-up excursion adds to the voltage from S4's gate to its drain. input_startup_device_peak reads 3.892 V at ff_cold (S4), where it read 3.83 V, and input_short_device_peak 3.873 V, both against 3.99 V. The input peaks themselves are 3.689 and 3.691 V, as before.
 - stage_rout at ss_hot rises by 0.57 Ohm to 41.72 Ohm (18.28 Ohm of margin).
 - dead_time_max at ss_hot keeps 0.13 ns of margin, where it had 0.21 ns on the same threshold rule.
+
+## Not kept
+
+The 450 um stage met the efficiency goal by 0.03 points, a goal that gates nothing, and took the start-up plate at ff_cold to 14 mV inside the -0.3 V row, where the drains of S2 and S4 start to forward-bias. That trade was not taken: S4 is back at 900 um with its 40u/80u last stage, so the efficiency at tt stays at about 63.7 % against the 65 % goal, and the plate keeps its 0.14 V of margin. A smaller S4 needs a start-up path whose first pulses do not return through S4 against the start-up segment alone. The stage bench rows of this note's other changes (start check, S2 against cb, overlap charge, S3-early variant) were rerun with 900 um.
