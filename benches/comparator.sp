@@ -54,7 +54,9 @@ XLp2 gate_ok bias_ok vcore vcore sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=
 save v(fb) v(vref) v(pass) v(bias_ok) v(vcore) i(vsup)
 
 * TRIP POINTS AND REST CURRENT
-tran 10n 18u
+* Every long run holds its step to 1 ns, so a flip of the decision stage spans several
+* steps. Without the ceiling a flip inside a 10 ns step stopped the solver on mismatch samples.
+tran 10n 18u 0 1n
 let vhalf = 0.5*v(vcore)[0]
 let tup = -1
 let tdn = -1
@@ -154,7 +156,7 @@ alterparam step = 0
 alterparam ibon = 0
 alterparam ibramp = 5u
 reset
-tran 5n 11u
+tran 5n 11u 0 1n
 let vhalf = 0.5*v(vcore)[0]
 let ibtrip = -1
 meas tran okoff find v(bias_ok) at=0.45u

@@ -162,3 +162,30 @@ ceiling in gate_edges mend these, and the run above shows each of them met.
 
 Narrow margins are the non-overlap dead time (0.431 ns) and the stage's
 shortest dead time (0.438 ns) at ff_passives_slow against 0.3 ns.
+
+Comparator on 40 mismatch samples at ss_cold
+--------------------------------------------
+
+The comparator bench, with its 1 ns step ceiling on the triangle and the
+bias-monitor ramp (doc/notes/comparator-timestep-sample.md), was run once
+outside CI on 40 mismatch samples at ss_cold, first on the extracted comparator
+of the fourth drawn attempt (commit 40bb620 of its branch, not kept)::
+
+   signoff sim signoff/halfrail.toml comparator --corner ss_cold --samples 40 -j 2 --out build/e13
+
+The nominal run and all 40 sample runs finished, and none stopped in the
+solver.
+
+================ ========== ====================================
+Figure           Nominal    40 samples
+================ ========== ====================================
+hysteresis_mv    4.05 mV    2.65 to 6.19 mV (sigma 0.77 mV)
+delay_5mv_ns     5.25 ns    4.97 to 5.89 ns (sigma 0.21 ns)
+delay_1mv_ns     11.14 ns   10.51 to 12.75 ns
+current_ua       40.0 uA    38.5 to 43.2 uA
+================ ========== ====================================
+
+Three samples fall under 3 mV of hysteresis and one rises above 6 mV, and 38
+of the 40 miss the 5 ns delay. The rows on mismatch samples judge tt only, so
+CI does not see these. The spread matches that of the population at tt
+(signoff/pending).

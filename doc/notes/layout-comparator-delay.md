@@ -88,3 +88,19 @@ A probe of the first step at ss_hot (pass edge) shows where the time goes. pa - 
 And on the two- and four-finger layout (5.51 ns): XM13 and XM14 at 0.2 um 5.43 ns, XM7 and XM8 1.3 times as wide 5.70 ns, 0.75 times 5.43 ns with 5.36 mV of hysteresis.
 
 Scaling gains only about 0.35 ns because the excess current that slews la is set by the preamplifier overdrive times the decision pair's gm, and both scale with the devices' own capacitance. Only the wire share improves. To reach 5 ns, la and lb must fall to about 4 fF of wire, or the preamplifier gain must rise so that the same 5 mV gives more slewing current.
+
+## Fourth attempt: preamplifier gain from size ratios (not kept)
+The preamplifier was redesigned for the hysteresis spread (comparator-preamp-ratio-gain.md): 13 uA tail, 5 uA bleeds, diode and cross-coupled loads at b = 0.5, and the decision-stage tail at 20 uA. The preamplifier gain at ss_hot rose from 5.98 to 6.57 (schematic). The bleeds, the bleed reference and the loads are drawn common-centroid about the centre tap, with dummies. The first drawing of it put the decision-stage tail in five pieces of four fingers and came to 6113 um2, with 5.99 ns at ss_hot. With the tail in four pieces of five fingers the block is back to 4847 um2. Extracted layout, signoff run of signoff/comparator.toml on that drawing (DRC clean, LVS match, 1 ns step ceiling in the bench):
+
+| Corner | delay_5mv_ns | hysteresis_mv | current_ua | start-up |
+|---|---|---|---|---|
+| tt | 4.58 | 4.31 | 53.7 | 0.090 us |
+| ss_hot | 5.96 | 4.94 | 45.8 | 0.089 us |
+| ss_cold | 5.24 | 4.05 | 40.0 | 0.095 us |
+| ff_cold | 3.73 | 3.91 | 71.7 | 0.089 us |
+
+On the schematic the new cell is as fast as the old one at ss_hot (3.53 against 3.57 ns on the model fit's comparator deck), but the drawn block is slower. The common-centroid row is longer, and the cross-coupled loads take pa and pb to four more gates, so pa and pb carry 16.5 and 15.2 fF of extracted capacitance against 12.4 and 11.6 fF, and la and lb 9.4 fF each. At about 0.06 ns a femtofarad (the sensitivity of the first layout) that costs about 0.25 ns, more than the larger tail and gain gave back. ss_cold now misses 5 ns as well. On the first drawing three mismatch samples at ss_hot (signoff sim of signoff/halfrail.toml) gave 5.73 to 6.00 ns and 4.01 to 4.74 mV, and 40 samples at ss_cold 4.97 to 5.89 ns (doc/crossings.rst).
+
+The delay still needs less wire on la, lb, pa and pb, or a decision stage that slews faster for the same overdrive. The hysteresis spread no longer blocks a change of the decision stage at tt, but its larger part now comes from that stage, so any change there must be checked on the population.
+
+The fourth attempt was not kept (comparator-preamp-ratio-gain.md): it was slower at ss_hot and at ss_cold and did not narrow the population's spread on the drawn block, so the second drawn layout stays, at 5.88 ns at ss_hot.
