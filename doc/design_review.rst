@@ -150,3 +150,107 @@ logs. The status column is from the runs named in the README.
      - Start-up, four loads and efficiency in one run a corner; mismatch samples run only the trim and the loads; shorter load windows, enable gap and load step; the trim check run dropped
      - open: CI took 60 min on 8 cores against 45 (CI run of cc42177, doc/budgets.rst), after the core-rail ramps moved to the two corners that R2 names and the loop decks to a 70 ps ceiling
      - doc/budgets.rst from the CI log
+
+Review of the corners-and-core landing
+--------------------------------------
+
+A review of the landing that met every binding row on the extracted core found
+rows that a broken converter would pass, a model checked only where the
+datasheet does not use it, and a comparator whose hysteresis is spread by the
+way its gain is set. E5b is the dropped-hold catch that rested on both latches
+flipping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 10 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - E1
+     - A new user's first command failed: on a fresh clone `make loop` stopped, because the loop simulates the drawn core and nothing drew it
+     - high
+     - The drawn core's GDS files are file targets of layout/core.py, and loop, signoff and crossings depend on them; .ci/run runs `make loop` on its clean clone
+     - fixed
+     - `make -n loop` on a fresh copy draws the core first; .ci/run (make loop, make test)
+   * - E2
+     - The core-rail ramp rows judged only the peak, so a converter that never starts passed them, and the 10 us deck stopped 0.5 us after its ramp
+     - high
+     - After each ramp the load rises to 2 mA and the mean over whole pulse periods is held to the regulation band; the 10 us deck runs 1.05 us past its ramp. A converter that never starts gives no gck edge or a mean near 0 V and fails the end rows; one that runs away fails the upper row
+     - fixed: 1.2085 V at ss_cold and 1.2180 V at ff_cold after the 100 ns ramp, 1.2176 V at ff_cold after the 10 us ramp (signoff sim runs before CI)
+     - vcore_ramp_end_min/max and vcore_ramp_slow_end_min/max at ff_cold and ss_cold
+   * - E3
+     - The stage, input-transient and shorted-output benches had no start check, and the stage held ok high from an ideal 0 V source, so a dropped .ic went unseen
+     - medium
+     - The stage deck copies its .ic value into the table and the post refuses a run that did not start there; ok and okb come from two vcore inverters. The input-transient and shorted-output posts read the ngspice log and fail where the operating point fell back to a transient one
+     - fixed (doc/notes/stage-start-check.md)
+     - stage and stage_s3_early at every corner; input_transient and input_short at ff_cold; tests of the checks in tests/test_figures.py and tests/test_stress.py
+   * - E4
+     - S2's turn-on was judged against vout although its source is the bottom plate on entry into phase 1; the overlap test that R5 named was never built; the NOR's 0.8 V trip was never measured
+     - medium
+     - Each switch is judged from its own source side (S2 against min(vout, cb)); the overlap charge of each handover is integrated from the switch currents; a stage deck whose S3 request runs 0.55 ns early repeats the order rows; benches/driver_trip.sp measures the NOR trips (1.16 to 1.51 V, comments corrected)
+     - fixed: shortest dead time 0.405 ns at ff_cold on the corrected threshold, overlap charge at most 1.3e-4 pC against 0.1 pC, S4 leads S3 by at least 0.52 ns with S3 early too (doc/notes/stage-overlap-charge.md). A copy with S4's pull-down cut to 2u read 1.0 pC; one with the s4 interlock tied off read a -0.74 ns lead and a -0.353 V plate
+     - stage and stage_s3_early at every corner (dead_time_min/max, overlap_charge, s4_before_s3, plate_min and their _s3_early rows, s3_request_lead)
+   * - E5
+     - gate_edges swept the edges on a 0.25 ns grid, which never lands near the clock-gate latch's balance point, so a dropped metastability filter would still pass
+     - medium
+     - Each edge case whose outcome flips is bisected to about 1 fs after the sweep, and the worst runt and narrowest p1 of the bisection are printed apart from the grid's; a fault patch drops the filter
+     - open: the bisection finds p1 runts of 0.44 V (tt) and 0.52 V (ss_cold) and slivers of 0.07 and 0.02 ns on the clean design; one redesign (a second latch shut before the AND opens) still gave runts and was not kept (doc/notes/clock-gate-late-decision.md). The fault has no entry until those rows pass; both rows stand in signoff/pending
+     - gate_edges in signoff/clock_gate.toml (gate_bisected, gate_no_runt_balance, gate_full_phase_balance)
+   * - E5b
+     - The dropped-hold fault of the level shifter was caught only through vout, with 2 mV to spare at one corner
+     - medium
+     - vin_alone prints the shifters' state and the switches' gate drive once vin is above 2 V; each has a row and the fault is judged on the state row too
+     - fixed: 0.9 mV and 1.0 mV on the clean design at tt, 3.34 V with the hold dropped
+     - vin_alone_shifters_off, vin_alone_gate_drive and their fast-ramp rows, every corner; fault shifter_hold_dropped_state
+   * - E6
+     - The model was checked only at 1 mA and on its mean, but drew the datasheet's curves up to 5 mA; its ripple at ss_cold, 1 mA was half the transistors'
+     - high
+     - The model bench compares mean and ripple at 1 and 5 mA at every corner. The model now starts phase 2 when the main S3 turns on, fits a preamplifier pole from the delays at 1 and 5 mV, and samples pass at the clock gate's measured setup (doc/notes/model-burst-length.md); the 3.3 V curves use a stage fitted at 3.3 V, with the transistor points over them
+     - fixed before the merge: mean within 0.45 mV at 1 mA and 3.14 mV at 5 mA, ripple within 3.4 % and 8.6 % (signoff sim of the model bench at each corner, model/README.md)
+     - model bench: model_agreement (locked), model_agreement_5ma, model_ripple_1ma, model_ripple_5ma
+   * - E7
+     - The planted S2 fault was judged only by a transistor row, so no run showed it moving the model
+     - medium
+     - An own row on the model's fitted rout at ss_hot, with the fault judged by it; the patch's header corrected
+     - fixed: 146.6 Ohm with S2 at a tenth, against 60 (signoff sim of the model bench on a patched copy)
+     - model_rout, fault s2_tenth_width_model
+   * - E8
+     - The model's testbench never checked gck or pass for X, the table writer turned X into 0 V, and its mean window was wider than the band
+     - medium
+     - X after reset fails the testbench and stops the writer; the mean window is the 24 mV band; a deliberate-bug patch plants an X and a test expects the failure
+     - fixed
+     - make model-test; tests/test_svmodel.py with tests/faults/model_pass_reset_dropped.patch
+   * - E9
+     - The preamplifier gain rested on a 0.5 uA difference of currents, so the population's hysteresis spread from 2.81 to 6.21 mV
+     - high
+     - A preamplifier whose gain follows size ratios, drawn common-centroid with dummies, was built and measured. A split by device group put most of the spread in the decision stage's cross-coupled loads
+     - open: the redesign narrowed the schematic spread (sigma 0.53 to 0.40 mV) but not the drawn block's (3.25 to 6.00 mV on 8 samples), and cost delay at both slow corners, so it was not kept (doc/notes/comparator-preamp-ratio-gain.md); comparator_delay stays at 5.88 ns at ss_hot after four attempts
+     - population_hysteresis_min/max on 40 samples (pending); comparator_delay in signoff/comparator.toml (pending)
+   * - E10
+     - vout_detect's tail was a 1u/1u finger of a 1u/5u mirror, so it carried about 5 uA
+     - low
+     - One 1u/5u finger, 1 uA as its comment says
+     - fixed: no-load 60.9 uA at tt, 3.63 V (doc/notes/stage-detector-tail.md)
+     - noload
+   * - E11
+     - The efficiency goal of 65 % at tt was missed, most of the overhead being the gate charge of the 900 um S4
+     - medium
+     - S4 at 600 and 450 um with smaller last stages were built and measured (doc/notes/stage-s4-resize.md)
+     - open: 450 um met 65.03 % but took the start-up plate at ff_cold to -0.286 V, 14 mV inside its row, so S4 stays at 900 um and the goal (a stretch row) stays missed at about 63.7 %
+     - efficiency_stretch at tt; plate_min_startup at every corner
+   * - E12
+     - CI took 3648 s against the specification's 30 minutes
+     - medium
+     - halfrail.toml no longer repeats the rows that the block configurations judge (comparator, gate_edges, phases, divider); regulation windows follow each corner's pulse spacing and the start-up window is shorter; KLU in the loop, regulation and core-rail ramp decks; the block configurations run beside the whole converter
+     - see doc/budgets.rst for the CI time after these changes
+     - timed CI run, doc/budgets.rst
+   * - E13
+     - The comparator bench had no step ceiling, and 3 of 40 mismatch runs at a slow corner stopped in the solver
+     - medium
+     - A 1 ns ceiling on the triangle and the bias-monitor ramp, which moved the figures by at most 0.007 mV and 0.023 ns
+     - fixed: every one of 40 samples at ss_cold finished (doc/crossings.rst)
+     - comparator bench, 40 samples at ss_cold outside CI

@@ -72,12 +72,14 @@ In the CI run of cc42177 the model agreed with the transistor loop within 1.18 t
 
 ### Planted faults
 
-| Patch | Slip | Caught by (CI run of cc42177) |
+| Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/shifter_hold_dropped.patch | a level shifter's hold nMOS left out | vin_alone (signoff/halfrail.toml): 0.102 to 0.139 V against 0.1 V, every corner |
-| tests/faults/s2_tenth_width.patch | S2 written at a tenth of its width, which moves the model's rout | stage_rout at ss_hot (149 Ohm against 60) |
-| tests/faults/phase2_delay_bypassed.patch | the phase 2 NOR fed from p1 instead of its delayed copy, in schematic and layout | phase_dead_time on the drawn non-overlap (0.20 ns at ff_cold) |
+| tests/faults/shifter_hold_dropped.patch | a level shifter's hold nMOS left out | vin_alone (vout above 0.1 V) and vin_alone_shifters_off (a shifter output asking for its switch with vcore at 0 V), every corner |
+| tests/faults/s2_tenth_width.patch | S2 written at a tenth of its width, which moves the model's rout | stage_rout and model_rout at ss_hot |
+| tests/faults/phase2_delay_bypassed.patch | the phase 2 NOR fed from p1 instead of its delayed copy, in schematic and layout | phase_dead_time on the drawn non-overlap |
 | tests/faults/reversed_tap_chain.patch | the divider's tap pieces drawn in reverse order | the divider's LVS |
+| tests/faults/model_pass_reset_dropped.patch | the model's comparator output left unset after reset | the model testbench's X check (tests/test_svmodel.py) |
+| tests/faults/metastability_filter_dropped.patch | the clock gate's metastability filter wired as a plain inverter, in schematic and layout | listed miss: only the bisected gate_edges rows can see it, and they fail on the clean design (signoff/pending) |
 
 ## Set-up and use
 
@@ -88,7 +90,7 @@ make loop     # the whole converter at typical, 3.3 V, 1 mA, code 8; plots doc/l
 make test     # the model's self-checking testbench in Icarus, then the tests of the Python code
 ```
 
-Both create a Python environment in build/venv (numpy, matplotlib, pytest) on first use; `make test` also needs Icarus Verilog (iverilog, vvp), which .ci/run installs where it is missing. `make datasheet` writes the datasheet's table and curves from the last `signoff run` of signoff/halfrail.toml. `make layout` draws the core into build/gds (KLayout with the kit's PCells), which every configuration that simulates the drawn core needs. `make signoff` runs every bench at every corner, and .ci/run runs the tests, the layout and `signoff run` on every configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst).
+Both create a Python environment in build/venv (numpy, matplotlib, pytest) on first use; `make test` also needs Icarus Verilog (iverilog, vvp), which .ci/run installs where it is missing. `make datasheet` writes the datasheet's table and curves from the last `signoff run` of signoff/halfrail.toml. `make layout` draws the core into build/gds (KLayout with the kit's PCells), which every configuration that simulates the drawn core needs; `make loop`, `make signoff` and `make crossings` draw it first where it is missing. `make signoff` runs every bench at every corner, and .ci/run runs the tests, the layout, `make loop`, and `signoff run` on every configuration in signoff/, the drawn blocks' configurations beside the whole converter's. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst).
 
 ![vout and the decision at typical](doc/loop_tt.png)
 
