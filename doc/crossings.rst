@@ -189,3 +189,23 @@ Three samples fall under 3 mV of hysteresis and one rises above 6 mV, and 38
 of the 40 miss the 5 ns delay. The rows on mismatch samples judge tt only, so
 CI does not see these. The spread matches that of the population at tt
 (signoff/pending).
+
+The same run on the kept comparator (the second drawn layout) with the 1 ns
+ceiling::
+
+   signoff sim signoff/comparator.toml comparator --corner ss_cold --samples 40 -j 3 --out build/me-e13
+
+The nominal run and all 40 sample runs finished, and none stopped in the
+solver.
+
+================ ========== ====================================
+Figure           Nominal    40 samples
+================ ========== ====================================
+hysteresis_mv    4.11 mV    2.31 to 6.14 mV
+delay_5mv_ns     4.94 ns    4.39 to 5.36 ns
+================ ========== ====================================
+
+Eight samples fall under 3 mV of hysteresis and one rises above 6 mV, and 19
+of the 40 miss the 5 ns delay. CI judges the mismatch rows at tt only, on
+three samples, so it does not see this; the population rows on 40 samples at
+tt (signoff/pending) are the gate that does.

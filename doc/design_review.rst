@@ -252,5 +252,5 @@ flipping.
      - The comparator bench had no step ceiling, and 3 of 40 mismatch runs at a slow corner stopped in the solver
      - medium
      - A 1 ns ceiling on the triangle and the bias-monitor ramp, which moved the figures by at most 0.007 mV and 0.023 ns
-     - fixed: every one of 40 samples at ss_cold finished (doc/crossings.rst)
+     - fixed: every one of 40 samples at ss_cold finished, on the kept comparator and on the fourth attempt. The same run shows the spread of E9 at ss_cold: hysteresis 2.31 to 6.14 mV and delay 4.39 to 5.36 ns (doc/crossings.rst)
      - comparator bench, 40 samples at ss_cold outside CI
