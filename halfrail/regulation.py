@@ -24,18 +24,17 @@ GCK_LEVEL = 0.5
 
 # SCHEDULE
 # Times in s. Each load is held for its settling time and then a window of
-# 2.5 pulse periods, so that it always holds two pulse edges. The windows
-# below are those of ff_cold, where the pulses are largest (0.55 us apart at
-# 1 mA, 1.05 us at 0.5 mA). The charge of a pulse, and so the spacing at a
-# light load, follows vin - 2 vout, so a lower input gets shorter windows.
+# 2.5 pulse periods at ff_cold, where the pulses are largest (0.55 us apart at
+# 1 mA, 1.05 us at 0.5 mA), so that it always holds two pulse edges. Windows
+# scaled down by vin - 2 vout held a single burst at ss_hot, 0.5 mA, because
+# there the pulses come in pairs 0.6 to 0.7 us apart
+# (doc/notes/regulation-window-scaling.md), so every corner keeps these.
 # Start-up (0.8 to 1.2 us) runs from the enable edge until the hand-over to
 # the sink, and its running mean is followed on through the 5 mA window.
 ENABLE_S = 0.2e-6
 STARTUP_S = 2.0e-6
 SETTLE_S = 0.25e-6
 LOADS = ((5e-3, 0.5e-6), (2e-3, 0.7e-6), (1e-3, 1.4e-6), (0.5e-3, 2.7e-6))
-WINDOW_VIN = 3.63
-LEAST_WINDOW_S = 0.5e-6
 VIN_SETTLE_S = 0.4e-6
 EFFICIENCY_WINDOW_S = 0.5e-6
 # the deck's parameter for the end of each load, in the order of LOADS
@@ -49,23 +48,15 @@ def worst(values, pick):
     return pick(values, key=lambda item: item[1])
 
 
-def window_scale(vin):
-    """Pulse spacing at vin against that at WINDOW_VIN, from the charge a pulse."""
-    if vin <= 2 * trim.TARGET_V:
-        raise BenchError(f"input {vin} V is too low for a 2:1 stage at {trim.TARGET_V} V")
-    return min(1.0, (vin - 2 * trim.TARGET_V) / (WINDOW_VIN - 2 * trim.TARGET_V))
-
-
-def schedule(startup, efficiency_run, vin=WINDOW_VIN):
+def schedule(startup, efficiency_run):
     """Deck parameters and measuring windows for one run of benches/regulation.sp."""
     params = {"ten": ENABLE_S if startup else 1e-9}
     time = ENABLE_S + STARTUP_S if startup else 0.1e-6
     params["tload"] = time
     windows = []
-    scale = window_scale(vin)
     for (load, window), end in zip(LOADS, LOAD_ENDS):
         start = time + SETTLE_S
-        time = start + max(LEAST_WINDOW_S, scale * window)
+        time = start + window
         windows.append((load, start, time))
         params[end] = time
     efficiency_window = None
@@ -119,7 +110,7 @@ def run(environment, folder):
     # CORNER RUN
     # at 3.3 V the 5 mA window is the efficiency window
     separate_efficiency = not sample and abs(corner["vdd"] - EFFICIENCY_VIN) > 1e-6
-    params, windows, efficiency_window = schedule(not sample, separate_efficiency, corner["vdd"])
+    params, windows, efficiency_window = schedule(not sample, separate_efficiency)
     params["code"] = code
     if sample:
         guess = trim.TARGET_V + trim.STEP_V * (code - trim.CENTRE_CODE) - 0.01

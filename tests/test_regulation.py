@@ -91,26 +91,3 @@ def test_power_up_from_zero_needs_the_tran_line():
     with pytest.raises(BenchError):
         regulation.power_up_from_zero("title\n.tran 0.5n 3u\n.end\n")
 
-
-def test_windows_follow_the_input():
-    _, full, _ = regulation.schedule(startup=False, efficiency_run=False, vin=3.63)
-    _, low, _ = regulation.schedule(startup=False, efficiency_run=False, vin=2.97)
-    lengths = {load: stop - start for load, start, stop in full}
-    shorter = {load: stop - start for load, start, stop in low}
-    assert lengths[0.5e-3] == pytest.approx(2.7e-6)
-    assert lengths[1e-3] == pytest.approx(1.4e-6)
-    # (2.97 - 2.4) / (3.63 - 2.4) of the ff_cold windows, never under 0.5 us
-    assert shorter[0.5e-3] == pytest.approx(2.7e-6 * 0.57 / 1.23)
-    assert shorter[1e-3] == pytest.approx(1.4e-6 * 0.57 / 1.23)
-    assert shorter[2e-3] == pytest.approx(0.5e-6)
-    assert shorter[5e-3] == pytest.approx(0.5e-6)
-
-
-def test_windows_never_grow_past_those_of_the_highest_input():
-    _, high, _ = regulation.schedule(startup=False, efficiency_run=False, vin=4.0)
-    assert [stop - start for _, start, stop in high][3] == pytest.approx(2.7e-6)
-
-
-def test_window_scale_refuses_an_input_under_twice_the_output():
-    with pytest.raises(BenchError):
-        regulation.window_scale(2.3)
