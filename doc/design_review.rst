@@ -245,8 +245,8 @@ flipping.
    * - E12
      - CI took 3648 s against the specification's 30 minutes
      - medium
-     - halfrail.toml no longer repeats the rows that the block configurations judge (comparator, gate_edges, phases, divider); regulation windows follow each corner's pulse spacing and the start-up window is shorter; KLU in the loop, regulation and core-rail ramp decks; the block configurations run beside the whole converter
-     - see doc/budgets.rst for the CI time after these changes
+     - halfrail.toml no longer repeats the rows that the block configurations judge (comparator, gate_edges, phases, divider); the start-up window is shorter; KLU in the loop, regulation and core-rail ramp decks; the block configurations run beside the whole converter. Windows scaled to each corner's pulse spacing were tried and dropped (doc/notes/regulation-window-scaling.md)
+     - open: the CI run of 158c2a6 took 4171 s, with the model's 5 mA loop, the population's clock-gate deck, the S3-early deck and the gate_edges bisection added (doc/budgets.rst)
      - timed CI run, doc/budgets.rst
    * - E13
      - The comparator bench had no step ceiling, and 3 of 40 mismatch runs at a slow corner stopped in the solver

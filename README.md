@@ -21,37 +21,44 @@ The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.65 pF i
 
 ## Results
 
-Every transistor figure below is from the CI run of commit cc42177 on a clean clone (.ci/run: the tests, then `signoff run` on every configuration, 8 cores, 3613 s, and 3476 s for a second run of 6fc3214 with the same figures; clock_gate, divider and nonoverlap SIGNOFF PASS, comparator and halfrail SIGNOFF OPEN with only the comparator delay failing), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
+The transistor figures below are from the CI run of commit 158c2a6 on a clean clone with an empty HOME (.ci/run, 8 cores, 4171 s), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. That run ended in SIGNOFF FAIL for halfrail, because the regulation bench's corner run at ss_hot found a single burst in its 0.5 mA window (doc/notes/regulation-window-scaling.md). The windows went back to those of ff_cold at every corner in a36aec7, and the ss_hot corner run was repeated with `signoff sim` (REGULATION_SS_HOT); the whole CI was not run again on that change, and the regulation figures at tt, ss_cold and on the samples below come from the shorter windows of 158c2a6. clock_gate and comparator ended SIGNOFF OPEN with only their pending rows failing, divider and nonoverlap SIGNOFF PASS, and every planted fault with an entry was caught. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
 
 | Row | Limit | Result, worst first | Margin | Status |
 |---|---|---|---|---|
-| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1952 V (ss_hot, 5 mA) to 1.2109 V (ff_cold, 0.5 mA), extracted core | 19.2 and 13.1 mV | met |
-| Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1920 V (sample 2) to 1.2064 V (sample 1), extracted core | 16.0 and 17.6 mV | met |
-| Error after trim, 40 samples at tt | at most 24 mV | 6.0 to 14.9 mV (sample 18), 8.1 mV low on average; 6.1 to 24.1 mV before trim; codes 5 to 8, none clipped; model | 9.1 mV | met |
-| Model against transistors, 1 mA, code 8 | at most 10 mV | 7.39 mV (ss_cold), 2.12 tt, 1.97 ss_hot, 1.18 ff_cold; model and extracted core | 2.6 mV | met |
-| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | 53.4 mV (tt, 5 mA), 51.6 mV (ff_cold), extracted core | 46.6 mV | met, goal missed |
-| Efficiency, 3.3 V, 5 mA, both rails | at least 55 % (goal 65 % at tt) | 62.7 % (ss_hot) to 63.7 %, 63.7 % at tt, extracted core | 7.7 points | met, goal missed |
-| No-load current, 3.63 V, tt | at most 80 uA | 62.9 uA, extracted core | 17.1 uA | met |
-| Undershoot, 0.5 to 5 mA step | at most 100 mV | 37.5 mV (ff_cold), extracted core | 62.5 mV | met |
-| Start-up into 240 Ohm | within 5 us, at most 1.30 V | 1.14 us (ss_hot), peak 1.227 V (ff_cold), extracted core | 3.86 us, 73 mV | met |
-| Stage output resistance, ss_hot | at most 60 Ohm | 41.2 Ohm, schematic stage with the extracted non-overlap and clock gate | 18.8 Ohm | met |
-| Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.2107 (ss_hot) to 1.2209 V (ff_cold), extracted core | 24.1 mV | met |
+| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | VOUT_ROW | VOUT_MARGIN | met |
+| Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1920 V (sample 2) to 1.2067 V (sample 1), extracted core | 16.0 and 17.3 mV | met |
+| Error after trim, 40 samples at tt | at most 24 mV | 2.67 to 8.59 mV (sample 12), model | 15.4 mV | met |
+| Model against transistors, mean at 1 mA, code 8 | at most 10 mV | 0.79 mV (ss_hot), 0.10 to 0.45 mV elsewhere; model and extracted core | 9.2 mV | met |
+| Model against transistors, mean at 5 mA (own) | at most 10 mV | 3.14 mV (tt) | 6.9 mV | met |
+| Model against transistors, ripple at 1 and 5 mA (own) | at most 20 % | 3.5 % at 1 mA and 8.6 % at 5 mA (ss_hot) | 11.4 points | met |
+| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | RIPPLE_ROW | RIPPLE_MARGIN | met, goal missed |
+| Efficiency, 3.3 V, 5 mA, both rails | at least 55 % (goal 65 % at tt) | EFF_ROW | EFF_MARGIN | met, goal missed |
+| No-load current, 3.63 V, tt | at most 80 uA | 60.95 uA, extracted core | 19.0 uA | met |
+| Undershoot, 0.5 to 5 mA step | at most 100 mV | 37.4 mV (ff_cold), extracted core | 62.6 mV | met |
+| Start-up into 240 Ohm | within 5 us, at most 1.30 V | STARTUP_ROW | STARTUP_MARGIN | met |
+| Stage output resistance, ss_hot | at most 60 Ohm | 41.15 Ohm, schematic stage with the extracted non-overlap and clock gate; 40.1 Ohm in the model's fit | 18.9 Ohm | met |
+| Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.2112 (ss_hot) to 1.2209 V (ff_cold), extracted core | 24.1 mV | met |
 | Comparator start-up | at most 1 us | 0.095 us (ss_cold), extracted | 0.9 us | met |
-| Comparator delay, 5 mV beyond the trip (own) | at most 5 ns | 5.88 ns (ss_hot), 4.94 ns ss_cold, 4.50 ns tt, 3.66 ns ff_cold, extracted | -0.88 ns | open, three attempts |
-| Comparator delay, three samples (own) | at most 5 ns | 4.43 to 4.82 ns, extracted | 0.18 ns | met |
-| Comparator hysteresis at fb (own, also three samples) | 3 to 6 mV | 3.78 (ff_cold) to 4.71 mV (ss_hot), samples 3.87 to 5.47 mV, extracted | 0.53 mV (sample 1) | met |
+| Comparator delay, 5 mV beyond the trip (own) | at most 5 ns | 5.88 ns (ss_hot), 4.94 ns ss_cold, 4.50 ns tt, 3.66 ns ff_cold, extracted | -0.88 ns | open, four attempts |
+| Comparator delay, three samples at tt (own) | at most 5 ns | 4.43 to 4.79 ns, extracted | 0.21 ns | met |
+| Comparator hysteresis at fb (own, also three samples) | 3 to 6 mV | 3.79 (ff_cold) to 4.72 mV (ss_hot), samples 3.88 to 5.51 mV, extracted | 0.49 mV (sample 1) | met |
+| Comparator hysteresis, 40 population samples at tt (own) | 3 to 6 mV | 2.81 to 6.21 mV, extracted comparator in the model's fit | -0.21 mV | open |
 | Comparator noise at fb, estimate from .noise (own) | at most 0.3 mV rms | 0.295 mV (ss_hot), extracted | 0.005 mV | met (estimate) |
 | Output capacitance, unit deck (own) | at least 9.0 nF | 9.16 nF (ss_hot) | 0.16 nF | met |
 | Capacitance on vout from the droop in the loop (own) | at least 9.2 nF | 9.36 nF (ss_hot), extracted core | 0.16 nF | met |
 | Input decoupling, unit deck (own) | at least 3.0 nF | 3.21 nF (ss_hot) | 0.21 nF | met |
-| Recovery after en low for 1 us at 5 mA (own) | at most 5 us | 1.07 us (ss_hot), extracted core | 3.9 us | met |
-| Dead time at the switch gates (own) | 0.3 to 1.5 ns | 0.44 (ff_cold) to 1.33 ns (ss_hot) | 0.14 and 0.17 ns | met |
-| Bottom plate, every cycle passed and at start-up (own) | at least -0.3 V | -0.159 V (ss_cold, start-up) | 0.14 V | met |
-| vcore ramped in 100 ns and in 10 us, en tied to vcore, ff_cold and ss_cold (own) | at most 1.30 V | 1.247 V (ff_cold, 100 ns), 1.246 V (ff_cold, 10 us), extracted core | 53 mV | met |
-| vin alone, ramped in 1 us and in 100 ns, vcore at 0 V (own) | at most 0.1 V | 2.6 uV | 0.1 V | met |
+| Recovery after en low for 1 us at 5 mA (own) | at most 5 us | 1.06 us (ss_hot), extracted core | 3.9 us | met |
+| Dead time at the switch gates, also with the S3 request 0.5 ns early (own) | 0.3 to 1.5 ns | 0.405 (ff_cold) to 1.292 ns (ss_hot), each switch judged from its own source side | 0.105 and 0.208 ns | met |
+| Overlap charge of a phase change, also with S3 early (own) | at most 0.1 pC | 1.3e-4 pC (ss_hot) | 0.1 pC | met |
+| Bottom plate, every cycle passed (own) | at least -0.3 V | -0.159 V (ss_cold, S3 early) | 0.14 V | met |
+| Bottom plate at start-up (own) | at least -0.3 V | PLATE_ROW | PLATE_MARGIN | met |
+| vcore ramped in 100 ns and in 10 us, en tied to vcore, ff_cold and ss_cold (own) | peak at most 1.30 V; mean at 2 mA after the ramp 1.176 to 1.224 V | peak 1.247 V (ff_cold, 100 ns); after the ramp 1.2085 V (ss_cold) to 1.2180 V (ff_cold), extracted core | 53 mV; 32.5 and 6.0 mV | met |
+| vin alone, ramped in 1 us and in 100 ns, vcore at 0 V (own) | vout at most 0.1 V; shifter outputs and switch gate drive at most 0.3 V | 2.6 uV; 1.1 mV and 1.1 mV | 0.1 V; 0.3 V | met |
 | Input transient at ff_cold, start-up and shorted output (own) | at most 3.99 V | 3.69 V at the cell, 3.83 V across an hv device | 0.16 V | met |
+| Clock gate, pass and en edges on a 0.25 ns grid (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.7 mV (ff_cold); 12.01 ns (ss_hot), extracted | 95 mV; 1.5 ns | met |
+| Clock gate, same edges bisected to the latch's balance point (own) | runt at most 0.1 V, p1 at least 10.5 ns | 0.52 V (ss_cold); 0.023 ns (ss_cold), extracted | -0.42 V; -10.5 ns | open |
 
-Every open row is listed in signoff/pending with its reason. The drawn comparator misses its 5 ns delay at ss_hot after three recorded attempts on its layout: its extracted wire slows the decision stage at the slow corners (doc/notes/layout-comparator-delay.md). doc/crossings.rst has the crossings of the specification's ranges, where the same delay also misses with ff devices hot on the low rails. The efficiency counts the energy that the output capacitor gains or gives up across its window (doc/notes/efficiency-window.md); the CI run of 2b4f8c5 read 56.8 % at ss_hot, on a window whose ends were not at the same point of the pulse pattern. The 40-sample population also shows the comparator's hysteresis spread: its fitted hysteresis ran from 2.81 to 6.21 mV, one sample under 3 mV and one over 6 mV, which the three-sample rows do not see (comparator_hysteresis_spread in signoff/pending).
+Every open row is listed in signoff/pending with its reason. The drawn comparator misses its 5 ns delay at ss_hot after four recorded attempts (doc/notes/layout-comparator-delay.md), and its hysteresis spreads over 2.81 to 6.21 mV on the population, mostly from the decision stage's cross-coupled loads (doc/notes/comparator-preamp-ratio-gain.md). Bisected to about 1 fs of its balance point, the clock-gate latch resolves late enough to leave a runt or a sliver of p1 (doc/notes/clock-gate-late-decision.md); the drivers' interlock keeps the switches in order through such a cycle. The efficiency goal of 65 % was met with S4 at 450 um, but at 14 mV of start-up plate margin, so S4 stays at 900 um (doc/notes/stage-s4-resize.md). doc/crossings.rst has the crossings of the specification's ranges and the comparator bench on 40 samples at ss_cold.
 
 ### Drawn core
 
