@@ -17,6 +17,6 @@ We lined up each burst of the transistor loop against the model's. The charge of
 ## Fix
 - benches/model_stage.sp measures latency_fall from gck falling to the main S3 gate passing the held output plus 0.9 V. The model's phase 1 runs from latency after gck rises to latency_fall after it falls, and the phase resistance is solved for those unequal phases.
 - benches/model_comparator.sp adds the delays at 1 mV. The fit turns d1 and d5 into a preamplifier pole and a fixed delay, and the model compares the lagged fb with the trip points.
-- benches/model_gate.sp bisects the lead of pass ahead of the clock edge at which the cycle is dropped and measures the clk to gck delay. The model samples pass their sum ahead of gck.
+- benches/model_gate.sp bisects how far ahead of the clock edge pass must fall for the cycle to be dropped and measures the clk to gck delay. The model samples pass their sum ahead of gck.
 
 Rerun on the same transistor tables with the new fits (the model alone, outside signoff), the model came within 3.8 mV on the mean and 9 % on the ripple at 1 and 5 mA at every corner.
