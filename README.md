@@ -21,21 +21,21 @@ The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.65 pF i
 
 ## Results
 
-The transistor figures below are from the CI run of commit 158c2a6 on a clean clone with an empty HOME (.ci/run, 8 cores, 4171 s), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. That run ended in SIGNOFF FAIL for halfrail, because the regulation bench's corner run at ss_hot found a single burst in its 0.5 mA window (doc/notes/regulation-window-scaling.md). The windows went back to those of ff_cold at every corner in a36aec7, and the ss_hot corner run was repeated with `signoff sim` (REGULATION_SS_HOT); the whole CI was not run again on that change, and the regulation figures at tt, ss_cold and on the samples below come from the shorter windows of 158c2a6. clock_gate and comparator ended SIGNOFF OPEN with only their pending rows failing, divider and nonoverlap SIGNOFF PASS, and every planted fault with an entry was caught. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
+The transistor figures below are from the CI run of commit 158c2a6 on a clean clone with an empty HOME (.ci/run, 8 cores, 4171 s), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. That run ended in SIGNOFF FAIL for halfrail, because the regulation bench's corner run at ss_hot found a single burst in its 0.5 mA window (doc/notes/regulation-window-scaling.md). The windows went back to those of ff_cold at every corner in a36aec7, and the ss_hot corner run was repeated with `signoff sim` (`signoff sim signoff/halfrail.toml regulation --corner ss_hot --samples 0` on a36aec7, whose figures stand in the table); the whole CI was not run again on that change, and the regulation figures at tt, ss_cold and on the samples below come from the shorter windows of 158c2a6. clock_gate and comparator ended SIGNOFF OPEN with only their pending rows failing, divider and nonoverlap SIGNOFF PASS, and every planted fault with an entry was caught. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
 
 | Row | Limit | Result, worst first | Margin | Status |
 |---|---|---|---|---|
-| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | VOUT_ROW | VOUT_MARGIN | met |
+| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1955 V (ss_hot, 5 mA) to 1.2107 V (ff_cold, 0.5 mA), extracted core | 19.5 and 13.3 mV | met |
 | Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1920 V (sample 2) to 1.2067 V (sample 1), extracted core | 16.0 and 17.3 mV | met |
 | Error after trim, 40 samples at tt | at most 24 mV | 2.67 to 8.59 mV (sample 12), model | 15.4 mV | met |
 | Model against transistors, mean at 1 mA, code 8 | at most 10 mV | 0.79 mV (ss_hot), 0.10 to 0.45 mV elsewhere; model and extracted core | 9.2 mV | met |
 | Model against transistors, mean at 5 mA (own) | at most 10 mV | 3.14 mV (tt) | 6.9 mV | met |
 | Model against transistors, ripple at 1 and 5 mA (own) | at most 20 % | 3.5 % at 1 mA and 8.6 % at 5 mA (ss_hot) | 11.4 points | met |
-| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | RIPPLE_ROW | RIPPLE_MARGIN | met, goal missed |
-| Efficiency, 3.3 V, 5 mA, both rails | at least 55 % (goal 65 % at tt) | EFF_ROW | EFF_MARGIN | met, goal missed |
+| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | 55.0 mV (ff_cold), 53.4 mV (tt), extracted core | 45.0 mV | met, goal missed |
+| Efficiency, 3.3 V, 5 mA, both rails | at least 55 % (goal 65 % at tt) | 62.6 % (ss_hot) to 63.8 % (ff_cold), 63.7 % at tt, extracted core | 7.6 points | met, goal missed |
 | No-load current, 3.63 V, tt | at most 80 uA | 60.95 uA, extracted core | 19.0 uA | met |
 | Undershoot, 0.5 to 5 mA step | at most 100 mV | 37.4 mV (ff_cold), extracted core | 62.6 mV | met |
-| Start-up into 240 Ohm | within 5 us, at most 1.30 V | STARTUP_ROW | STARTUP_MARGIN | met |
+| Start-up into 240 Ohm | within 5 us, at most 1.30 V | 1.13 us (ss_hot), peak 1.227 V (ff_cold), extracted core | 3.87 us, 73 mV | met |
 | Stage output resistance, ss_hot | at most 60 Ohm | 41.15 Ohm, schematic stage with the extracted non-overlap and clock gate; 40.1 Ohm in the model's fit | 18.9 Ohm | met |
 | Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.2112 (ss_hot) to 1.2209 V (ff_cold), extracted core | 24.1 mV | met |
 | Comparator start-up | at most 1 us | 0.095 us (ss_cold), extracted | 0.9 us | met |
@@ -51,7 +51,7 @@ The transistor figures below are from the CI run of commit 158c2a6 on a clean cl
 | Dead time at the switch gates, also with the S3 request 0.5 ns early (own) | 0.3 to 1.5 ns | 0.405 (ff_cold) to 1.292 ns (ss_hot), each switch judged from its own source side | 0.105 and 0.208 ns | met |
 | Overlap charge of a phase change, also with S3 early (own) | at most 0.1 pC | 1.3e-4 pC (ss_hot) | 0.1 pC | met |
 | Bottom plate, every cycle passed (own) | at least -0.3 V | -0.159 V (ss_cold, S3 early) | 0.14 V | met |
-| Bottom plate at start-up (own) | at least -0.3 V | PLATE_ROW | PLATE_MARGIN | met |
+| Bottom plate at start-up (own) | at least -0.3 V | -0.159 V (ss_cold), extracted core | 0.141 V | met |
 | vcore ramped in 100 ns and in 10 us, en tied to vcore, ff_cold and ss_cold (own) | peak at most 1.30 V; mean at 2 mA after the ramp 1.176 to 1.224 V | peak 1.247 V (ff_cold, 100 ns); after the ramp 1.2085 V (ss_cold) to 1.2180 V (ff_cold), extracted core | 53 mV; 32.5 and 6.0 mV | met |
 | vin alone, ramped in 1 us and in 100 ns, vcore at 0 V (own) | vout at most 0.1 V; shifter outputs and switch gate drive at most 0.3 V | 2.6 uV; 1.1 mV and 1.1 mV | 0.1 V; 0.3 V | met |
 | Input transient at ff_cold, start-up and shorted output (own) | at most 3.99 V | 3.69 V at the cell, 3.83 V across an hv device | 0.16 V | met |
