@@ -66,7 +66,7 @@ Every open row is listed in signoff/pending with its reason. The drawn comparato
 |---|---|---|
 | divider | 16443 um2 | DRC clean, LVS match, divider_step and divider_flat met on extraction, layout fault caught |
 | comparator | 4892 um2 | DRC clean, LVS match, hysteresis and start-up met on extraction, delay open |
-| clock_gate | 988 um2 | DRC clean, LVS match, no runt and full phase met on extraction |
+| clock_gate | 988 um2 | DRC clean, LVS match, no runt and full phase met on extraction on the grid sweep, open where bisected to the balance point |
 | nonoverlap | 786 um2 | DRC clean, LVS match, dead time met on extraction |
 
 ![comparator layout](doc/layout_comparator.png)
