@@ -34,22 +34,42 @@ def same_conditions(first, second):
     return all(abs(first[key] - second[key]) < 1e-9 for key in TRIM_CONDITIONS)
 
 
-def reading(folder, fitted, conditions, name):
+class Points:
+    """Model runs of one sample, each made once for its inputs and load.
+
+    At a corner that is the trim point, the trim reading is the untrimmed
+    1 mA point, and a sample trimmed to code 8 holds the untrimmed loads.
+    """
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.done = {}
+        self.runs = 0
+
+    def point(self, params, load, name):
+        key = (tuple(sorted(params.items())), load)
+        if key not in self.done:
+            self.done[key] = modelbench.model_point(self.folder, params, load, name)
+            self.runs += 1
+        return self.done[key]
+
+
+def reading(points, fitted, conditions, name):
     """The model's output at the trim point and code 8, written as a production measurement file."""
     params = modelbench.model_inputs(dict(fitted, **RAILS), conditions["vdd"], conditions["vcore"],
                                      trim.CENTRE_CODE)
-    point = modelbench.model_point(folder, params, TRIM_LOAD_A, name)
-    path = Path(folder) / f"{name}_measurement.txt"
+    point = points.point(params, TRIM_LOAD_A, name)
+    path = Path(points.folder) / f"{name}_measurement.txt"
     path.write_text(f"vout_v = {point['vout_v']:.6f}\n")
     return path
 
 
-def held_errors(folder, fitted, conditions, code, name):
+def held_errors(points, fitted, conditions, code, name):
     """Mean output error against the target at each held load, in mV."""
     params = modelbench.model_inputs(dict(fitted, **RAILS), conditions["vdd"], conditions["vcore"], code)
     errors = []
     for load in HELD_LOADS:
-        point = modelbench.model_point(folder, params, load, f"{name}_{modelbench.label(load)}")
+        point = points.point(params, load, f"{name}_{modelbench.label(load)}")
         errors.append((modelbench.label(load), 1e3 * (point["vout_v"] - trim.TARGET_V)))
     return errors
 
@@ -63,10 +83,11 @@ def largest(errors):
 
 def trim_and_hold(folder, trim_fit, corner_fit, corner, name="population"):
     """Trim on the model, then hold the code at the corner; the figures of one sample."""
-    measurement = reading(folder, trim_fit, TRIM_CONDITIONS, f"{name}_trim")
+    points = Points(folder)
+    measurement = reading(points, trim_fit, TRIM_CONDITIONS, f"{name}_trim")
     code, saturated = trim.pick_code_checked(trim.read_measurement(measurement))
-    before = held_errors(folder, corner_fit, corner, trim.CENTRE_CODE, f"{name}_untrimmed")
-    after = held_errors(folder, corner_fit, corner, code, f"{name}_trimmed")
+    before = held_errors(points, corner_fit, corner, trim.CENTRE_CODE, f"{name}_untrimmed")
+    after = held_errors(points, corner_fit, corner, code, f"{name}_trimmed")
     return {
         "trim_reading_v": trim.read_measurement(measurement),
         "trim_code": code,
@@ -74,6 +95,7 @@ def trim_and_hold(folder, trim_fit, corner_fit, corner, name="population"):
         "error_before_trim_mv": abs(largest(before)[1]),
         "error_after_trim_mv": abs(largest(after)[1]),
         "error_after_trim_signed_mv": largest(after)[1],
+        "model_runs": points.runs,
     }
 
 

@@ -17,8 +17,9 @@ IMAGE = "halfrail.vvp"
 
 REQUIRED = ("vin", "vcore", "cfly", "cout", "rout", "qvin", "qvcore", "iqvin", "iqvcore",
             "offset", "hysteresis", "delay", "ratio", "rdiv", "vstart", "ten", "tstop")
+# a 20 ps step gave the 10 ps figures within 0.01 mV at half the run time
 OPTIONAL = {"period": 25e-9, "high": 12.4e-9, "vref": 0.6, "lag": 0.0, "latency": 0.0, "latency_fall": 0.0,
-            "setup": 0.0, "step": 10e-12, "dtout": 100e-12}
+            "setup": 0.0, "step": 20e-12, "dtout": 100e-12}
 
 # what vvp prints on a $fatal, a runtime error or an unreadable plusarg
 LOG_ERRORS = ("FATAL", "ERROR", "WARNING", "error:", "warning:")

@@ -43,6 +43,25 @@ def test_synthetic_offset_moves_the_code_by_its_size_and_sign(folder, centred, o
     assert result["error_before_trim_mv"] > 20
     assert result["error_after_trim_mv"] < 12
     assert not result["trim_saturated"]
+    # the trim reading is the untrimmed 1 mA point at this corner
+    assert result["model_runs"] == 8
+
+
+# code 8 holds the untrimmed points, and only a corner fit equal to the trim fit shares the reading
+@pytest.mark.parametrize("same_fit, runs", [(True, 4), (False, 5)])
+def test_each_model_point_runs_once(monkeypatch, tmp_path, same_fit, runs):
+    from halfrail import modelbench
+    calls = []
+
+    def fake_point(folder, params, load, name):
+        calls.append((params["offset"], load))
+        return {"vout_v": trim.TARGET_V + 0.5e-3 * load / 1e-3}
+
+    monkeypatch.setattr(modelbench, "model_point", fake_point)
+    corner_fit = dict(TYPICAL) if same_fit else dict(TYPICAL, offset=1e-3)
+    result = population.trim_and_hold(tmp_path, TYPICAL, corner_fit, CORNER, "counted")
+    assert result["trim_code"] == trim.CENTRE_CODE
+    assert result["model_runs"] == len(calls) == runs
 
 
 @pytest.mark.parametrize("offset, code", [(0.040, 0), (-0.040, 15)])

@@ -112,9 +112,11 @@ def test_negative_offset_lowers_the_mean(regulated):
     assert shift == pytest.approx(-5e-3 / 0.5, rel=0.3)
 
 
-def test_longer_step_moves_the_mean_little(folder, regulated):
-    coarse = figures.regulation(run(folder, "coarse", step=20e-12), 0.5e-6, 2e-6, LEVEL)
-    assert coarse["vout_v"] == pytest.approx(regulated[0.0]["vout_v"], abs=0.5e-3)
+def test_default_step_agrees_with_a_finer_one(folder, regulated):
+    fine = figures.regulation(run(folder, "fine", step=10e-12), 0.5e-6, 2e-6, LEVEL)
+    assert svmodel.OPTIONAL["step"] == 20e-12
+    assert regulated[0.0]["vout_v"] == pytest.approx(fine["vout_v"], abs=0.5e-3)
+    assert regulated[0.0]["ripple_mv"] == pytest.approx(fine["ripple_mv"], rel=0.03)
 
 
 def test_startup_from_zero(folder):
