@@ -57,6 +57,9 @@ the layout under a minute. The drawn blocks' configurations ran beside it on
 two cores: clock_gate 740 s of spec (gate_edges with its bisection, 31 runs a
 corner), comparator 434 s (with its mismatch samples and the noise estimate,
 moved there from halfrail.toml), divider and nonoverlap a few minutes each.
+The sense-amplifier clock gate adds a [[fault]] that reruns gate_edges at every
+corner. In `signoff run signoff/clock_gate.toml -j 2` on this machine (not the
+CI run) its spec took 861 s and the fault 924 s.
 
 What changed since the 3613 s run of cc42177: halfrail.toml no longer repeats
 the comparator, gate_edges, phases and divider rows that the block

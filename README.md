@@ -55,10 +55,10 @@ The transistor figures below are from the CI run of commit 158c2a6 on a clean cl
 | vcore ramped in 100 ns and in 10 us, en tied to vcore, ff_cold and ss_cold (own) | peak at most 1.30 V; mean at 2 mA after the ramp 1.176 to 1.224 V | peak 1.247 V (ff_cold, 100 ns); after the ramp 1.2085 V (ss_cold) to 1.2180 V (ff_cold), extracted core | 53 mV; 32.5 and 6.0 mV | met |
 | vin alone, ramped in 1 us and in 100 ns, vcore at 0 V (own) | vout at most 0.1 V; shifter outputs and switch gate drive at most 0.3 V | 2.6 uV; 1.1 mV and 1.1 mV | 0.1 V; 0.3 V | met |
 | Input transient at ff_cold, start-up and shorted output (own) | at most 3.99 V | 3.69 V at the cell, 3.83 V across an hv device | 0.16 V | met |
-| Clock gate, pass and en edges on a 0.25 ns grid (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.7 mV (ff_cold); 12.01 ns (ss_hot), extracted | 95 mV; 1.5 ns | met |
-| Clock gate, same edges bisected to the latch's balance point (own) | runt at most 0.1 V, p1 at least 10.5 ns | 0.52 V (ss_cold); 0.023 ns (ss_cold), extracted | -0.42 V; -10.5 ns | open |
+| Clock gate, pass and en edges on a 0.25 ns grid (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.7 mV (ff_cold); 11.81 ns (ss_hot), extracted, sense-amplifier gate (`signoff run signoff/clock_gate.toml -j 2`, not yet in CI) | 95 mV; 1.3 ns | met |
+| Clock gate, same edges bisected to the latch's balance point (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.8 mV (ff_cold); 11.53 ns (ss_cold), extracted, same run | 95 mV; 1.0 ns | met |
 
-Every open row is listed in signoff/pending with its reason. The drawn comparator misses its 5 ns delay at ss_hot after four recorded attempts (doc/notes/layout-comparator-delay.md), and its hysteresis spreads over 2.81 to 6.21 mV on the population, mostly from the decision stage's cross-coupled loads (doc/notes/comparator-preamp-ratio-gain.md). Bisected to about 1 fs of its balance point, the clock-gate latch resolves late enough to leave a runt or a sliver of p1 (doc/notes/clock-gate-late-decision.md); the drivers' interlock keeps the switches in order through such a cycle. The efficiency goal of 65 % was met with S4 at 450 um, but at 14 mV of start-up plate margin, so S4 stays at 900 um (doc/notes/stage-s4-resize.md). doc/crossings.rst has the crossings of the specification's ranges and the comparator bench on 40 samples at ss_cold.
+Every open row is listed in signoff/pending with its reason. The drawn comparator misses its 5 ns delay at ss_hot after four recorded attempts (doc/notes/layout-comparator-delay.md), and its hysteresis spreads over 2.81 to 6.21 mV on the population, mostly from the decision stage's cross-coupled loads (doc/notes/comparator-preamp-ratio-gain.md). The clock gate's transmission-gate latch, which left runts and slivers of p1 when bisected to its balance point, is now a sense amplifier cut from its inputs after the edge (doc/notes/clock-gate-late-decision.md); its filter fault is a listed miss. The efficiency goal of 65 % was met with S4 at 450 um, but at 14 mV of start-up plate margin, so S4 stays at 900 um (doc/notes/stage-s4-resize.md). doc/crossings.rst has the crossings of the specification's ranges and the comparator bench on 40 samples at ss_cold.
 
 ### Drawn core
 
@@ -66,7 +66,7 @@ Every open row is listed in signoff/pending with its reason. The drawn comparato
 |---|---|---|
 | divider | 16443 um2 | DRC clean, LVS match, divider_step and divider_flat met on extraction, layout fault caught |
 | comparator | 4892 um2 | DRC clean, LVS match, hysteresis and start-up met on extraction, delay open |
-| clock_gate | 988 um2 | DRC clean, LVS match, no runt and full phase met on extraction on the grid sweep, open where bisected to the balance point |
+| clock_gate | 1024 um2 | DRC clean, LVS match, no runt and full phase met on extraction on the grid sweep and bisected to the balance point |
 | nonoverlap | 786 um2 | DRC clean, LVS match, dead time met on extraction |
 
 ![comparator layout](doc/layout_comparator.png)
@@ -86,7 +86,8 @@ In the CI run of cc42177 the model agreed with the transistor loop within 1.18 t
 | tests/faults/phase2_delay_bypassed.patch | the phase 2 NOR fed from p1 instead of its delayed copy, in schematic and layout | phase_dead_time on the drawn non-overlap |
 | tests/faults/reversed_tap_chain.patch | the divider's tap pieces drawn in reverse order | the divider's LVS |
 | tests/faults/model_pass_reset_dropped.patch | the model's comparator output left unset after reset | the model testbench's X check (tests/test_svmodel.py) |
-| tests/faults/metastability_filter_dropped.patch | the clock gate's metastability filter wired as a plain inverter, in schematic and layout | listed miss: only the bisected gate_edges rows can see it, and they fail on the clean design (signoff/pending) |
+| tests/faults/input_isolation_dropped.patch | the clock gate's sense amplifier without the two nMOS that cut its inputs, in schematic and layout | gate_full_phase_balance on the drawn clock gate |
+| tests/faults/metastability_filter_dropped.patch | the clock gate's metastability filter wired as a plain inverter, in schematic and layout | listed miss: the isolated loop resolves before the AND opens, so no row sees it (signoff/pending) |
 
 ## Set-up and use
 
