@@ -74,5 +74,5 @@ The gate is slower than before. A scratch deck, not kept (pass held high, 30 fF 
 
 ## What remains
 
-- The longer delay from clk to gck, and the falling edge in particular, because the AND's closing was meant to stay where it was. Buffering the isolation gates from c1 would take their load off the delay chain, at a later cut of the inputs. It was not tried.
+- The longer delay from clk to gck, and the falling edge in particular, because the AND's closing was meant to stay where it was. Buffering the isolation gates from c1 with two inverters (scratch decks, schematic, not kept) took the delay at tt from 612 ps to 558 ps rising and from 574 ps to 550 ps falling, but the later cut of the inputs lowered the narrowest bisected p1 at ss_cold from 11.22 ns to 10.90 ns, so it was not kept.
 - The filter fault, which no bench sees (above).
