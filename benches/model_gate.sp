@@ -32,16 +32,18 @@ Xp2b_wire p2b 0 cparasitic c=20f
 save v(gck) v(clk) v(vcore)
 setplot new
 set results = $curplot
-let low = 0
+let low = -2n
 let high = 4n
 let passes = vector(3)
 let gck_delay = -1
 
 * BISECTION
-* The first run lets pass fall 4 ns after the clock edge, with the latch
-* closed, for the delay from clk to a clean gck. A lead of 0 must then pass
-* the pulse and 4 ns must block it, and the boundary is halved ten times, to
-* 4 ps. gck counts as passed above half of vcore.
+* The first run lets pass fall 4 ns after the clock edge, with the sense
+* amplifier cut from its inputs, for the delay from clk to a clean gck. A fall
+* 2 ns after the edge must then pass the pulse and one 4 ns ahead must block
+* it, and the boundary is halved ten times, to 6 ps. The sense amplifier
+* samples for about 0.2 ns after the edge, so the boundary lies after it and
+* the setup is negative. gck counts as passed above half of vcore.
 let count = 0
 while count < 13
   if count = 0
@@ -94,7 +96,7 @@ while count < 13
 end
 
 if (passes[0] = 0) | (passes[1] = 0) | (passes[2] = 1) | (gck_delay < 1p)
-  echo "error: model_gate: the late fall or a lead of 0 did not pass the pulse, or 4 ns did not block it"
+  echo "error: model_gate: a fall 4 ns or 2 ns after the edge did not pass the pulse, or 4 ns ahead did not block it"
 else
   let setup_s = (low + high)/2
   let gck_delay_s = gck_delay

@@ -55,7 +55,7 @@ Attempt 1 (not kept) took q to the AND through a second latch (qs, a transmissio
 
 tests/faults/input_isolation_dropped.patch leaves out the two nMOS on c1, in the schematic and the layout. On the scratch deck (schematic, 0.6 um and 1.2 um loop) the narrowest bisected p1 fell to 0.90 ns at tt and 0.16 ns at ss_cold, and it is entered as a [[fault]] on gate_full_phase_balance. In the signoff run below it was caught at every corner, with a narrowest bisected p1 of 0.036 ns (tt), 0.18 ns (ss_hot), 0.19 ns (ss_cold) and 0.097 ns (ff_cold), and runts up to 0.59 V at tt.
 
-tests/faults/metastability_filter_dropped.patch now feeds the filter pMOS from the rail, so q is a plain inverter of xn. On the scratch deck (schematic, 0.6 um and 1.2 um loop) it was not caught: 12.06 ns (tt), 11.56 ns (ss_cold), 11.73 ns (ss_hot) and 12.21 ns (ff_cold), no runt above 0.7 mV. It was not rerun on the wider, drawn loop. With the inputs cut early, xn and xp are resolved before ckd opens the AND even at the bisection's closest runs, so the filter's guard against a partial q is not exercised by any bench. It stays a listed miss in signoff/pending.
+tests/faults/metastability_filter_dropped.patch now feeds the filter pMOS from the rail, so q is a plain inverter of xn. On the scratch deck (schematic, 0.6 um and 1.2 um loop) it was not caught: 12.06 ns (tt), 11.56 ns (ss_cold), 11.73 ns (ss_hot) and 12.21 ns (ff_cold), no runt above 0.7 mV. On the drawn loop (signoff sim of gate_edges in signoff/clock_gate.toml on a patched copy, extracted, four corners) it met every row as the clean gate does: narrowest bisected p1 12.05 ns (tt), 11.58 ns (ss_cold), 11.55 ns (ss_hot) and 12.19 ns (ff_cold), no runt above 4.8 mV. With the inputs cut early, xn and xp are resolved before ckd opens the AND even at the bisection's closest runs, so the filter's guard against a partial q is not exercised by any bench. It stays a listed miss in signoff/pending.
 
 ## Status
 
