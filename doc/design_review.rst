@@ -198,8 +198,8 @@ flipping.
      - gate_edges swept the edges on a 0.25 ns grid, which never lands near the clock-gate latch's balance point, so a dropped metastability filter would still pass
      - medium
      - Each edge case whose outcome flips is bisected to about 1 fs after the sweep, and the worst runt and narrowest p1 of the bisection are printed apart from the grid's; a fault patch drops the filter
-     - open: the bisection finds p1 runts of 0.44 V (tt) and 0.52 V (ss_cold) and slivers of 0.07 and 0.02 ns on the clean design; one redesign (a second latch shut before the AND opens) still gave runts and was not kept (doc/notes/clock-gate-late-decision.md). The fault has no entry until those rows pass; both rows stand in signoff/pending
-     - gate_edges in signoff/clock_gate.toml (gate_bisected, gate_no_runt_balance, gate_full_phase_balance)
+     - fixed: the transmission-gate latch is replaced by a sense amplifier cut from its inputs about 0.2 ns after the edge. Bisected, the runts are at most 4.8 mV and the narrowest p1 11.53 ns (ss_cold), against 0.52 V and 0.023 ns before (signoff run of signoff/clock_gate.toml, extracted). The fault that drops the input isolation takes p1 to 0.036 to 0.19 ns and is caught at every corner. The filter fault is not caught, because the loop has resolved before the AND opens, and it is a listed miss (doc/notes/clock-gate-late-decision.md). clk to gck is about 0.26 ns slower at tt, and the model's gate deck now brackets the negative setup of the new gate
+     - gate_edges in signoff/clock_gate.toml (gate_bisected, gate_no_runt_balance, gate_full_phase_balance); fault input_isolation_dropped
    * - E5b
      - The dropped-hold fault of the level shifter was caught only through vout, with 2 mV to spare at one corner
      - medium
