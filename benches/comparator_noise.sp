@@ -42,9 +42,10 @@ Vk kin 0 dc 0 ac 1
 Rk kin knode 100k
 Ck knode 0 1p
 
-* DECISION STAGE STATE
-* With fb at vref the operating point can settle on the decision stage's metastable balance,
-* whose negative resistance then loads pa and pb. The nodeset starts it in the skip state.
+* HELD STATE
+* With fb at vref the operating point can settle on the comparator's metastable balance,
+* whose negative resistance then loads pa and pb. The nodeset starts it in the skip state,
+* which the hysteresis current then holds with pass at vss.
 .nodeset v(xdut.la)={vcore} v(xdut.lb)=0.3
 
 * KLU returns wrong noise in ngspice, so the sparse solver is used here.
@@ -53,9 +54,12 @@ Ck knode 0 1p
 .control
 * OPERATING POINT AND PREAMPLIFIER GAIN
 op
-let split = abs(v(xdut.la) - v(xdut.lb))
-if split < 0.2
-  echo "comparator_noise: decision stage not held, la and lb within 0.2 V"
+let margin = v(pass)
+if v(vcore) - v(pass) < margin
+  let margin = v(vcore) - v(pass)
+end
+if margin > 0.1*v(vcore)
+  echo "comparator_noise: state not held, pass more than a tenth of vcore from either rail"
   quit
 end
 let r_ppd = 1e8*(0.1/v(rnode1) - 1)

@@ -21,14 +21,21 @@ XM7 la pa tail2 vss sg13_lv_nmos w=3u l=0.15u ng=2 as=0.51p ad=0.57p ps=3.68u pd
 XM8 lb pb tail2 vss sg13_lv_nmos w=3u l=0.15u ng=2 as=0.51p ad=0.57p ps=3.68u pd=4.76u  ; matches XM7
 XM9 la la vcore vcore sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u  ; diode load, short for a fast decision
 XM10 lb lb vcore vcore sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u  ; matches XM9
-XM11 la lb vcore vcore sg13_lv_pmos w=2.36u l=0.13u ng=8 as=0.537p ad=0.448p ps=6.57u pd=5.4u  ; 1.97 times the diode; the ratio sets the hysteresis, about 4.0 mV at fb
-XM12 lb la vcore vcore sg13_lv_pmos w=2.36u l=0.13u ng=8 as=0.537p ad=0.448p ps=6.57u pd=5.4u  ; matches XM11
+XM11 la lb vcore vcore sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.137p ad=0.114p ps=1.9u pd=1.6u  ; half the diode, so the stage amplifies and never latches on its own; its mismatch gives offset, not hysteresis
+XM12 lb la vcore vcore sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.137p ad=0.114p ps=1.9u pd=1.6u  ; matches XM11
 XMF la bias_ok vcore vcore sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the skip state until bias_ok rises
+
+* HYSTERESIS
+* The output steers XMH's current into pb while pass is high and into pa while it is low, so
+* the trip points sit 2*I(XMH)/gm(XM1) apart. Both are set by ratios to ibias and the tail.
+XMH tailh ibias vss vss sg13_lv_nmos w=0.5u l=11u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 0.3 uA, 4.3 mV at tt
+XMS1 pa vref tailh vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; gate at vref, the midpoint of the pass swing
+XMS2 pb pass tailh vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matches XMS1
 
 * OUTPUT BUFFER
 XMT3 tail3 bd vss vss sg13_lv_nmos w=0.9u l=1.3u as=0.306p ad=0.306p ps=2.48u pd=2.48u  ; tail from the mirror; 0.9 um for a faster bo edge, about 4 uA at tt
 XM13 bd la tail3 vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; 0.3 um has a lower threshold than 0.13 um, so the buffer keeps some current at ss_cold
-XM14 bo lb tail3 vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; matches XM13
+XM14 bo lb tail3 vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.58u  ; twice XM13 against the 2:1 mirror, so bo switches at la = lb
 XM15 bd bd vcore vcore sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror diode, short for a small node
 XM16 bo bd vcore vcore sg13_lv_pmos w=1u l=0.2u ng=2 as=0.34p ad=0.19p ps=2.68u pd=1.38u  ; twice the diode, so bo rises on twice the tail current at ss_cold
 

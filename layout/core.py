@@ -532,14 +532,17 @@ COMPARATOR = {
     "xm8": ("n", 3, 0.15, 2, "lb", "pb", "tail2"),
     "xm9": ("p", 1.2, 0.13, 4, "la", "la", "vcore"),
     "xm10": ("p", 1.2, 0.13, 4, "lb", "lb", "vcore"),
-    "xm11": ("p", 2.36, 0.13, 8, "la", "lb", "vcore"),
-    "xm12": ("p", 2.36, 0.13, 8, "lb", "la", "vcore"),
+    "xm11": ("p", 0.6, 0.13, 2, "la", "lb", "vcore"),
+    "xm12": ("p", 0.6, 0.13, 2, "lb", "la", "vcore"),
     "xmf": ("p", 0.5, 0.13, 1, "la", "bias_ok", "vcore"),
     "xmt3": ("n", 0.9, 1.3, 1, "tail3", "bd", "vss"),
     "xm13": ("n", 0.6, 0.3, 1, "bd", "la", "tail3"),
-    "xm14": ("n", 0.6, 0.3, 1, "bo", "lb", "tail3"),
+    "xm14": ("n", 1.2, 0.3, 2, "bo", "lb", "tail3"),
     "xm15": ("p", 0.5, 0.2, 1, "bd", "bd", "vcore"),
     "xm16": ("p", 1, 0.2, 2, "bo", "bd", "vcore"),
+    "xmh": ("n", 0.5, 11, 1, "tailh", "ibias", "vss"),
+    "xms1": ("n", 0.5, 0.5, 1, "pa", "vref", "tailh"),
+    "xms2": ("n", 0.5, 0.5, 1, "pb", "pass", "tailh"),
     "xm17": ("n", 0.45, 0.13, 1, "pass", "bo", "vss"),
     "xm18": ("p", 0.8, 0.13, 1, "pass", "bo", "vcore"),
     "xmr5": ("n", 0.5, 8, 1, "ot", "ibias", "vss"),
@@ -590,17 +593,6 @@ def pieces(name, *counts):
                    drain, gate, source, body) for order, count in enumerate(counts)]
 
 
-def cross_pair(name, narrow):
-    """name's fingers as two parallel parts, the second at narrow um a finger.
-    A cross pair finger of 0.295 um is off the 10 nm grid, where the PCell
-    leaves out the contacts, so the fingers are drawn at 0.30 and 0.29 um."""
-    kind, width, length, fingers, drain, gate, source = COMPARATOR[name]
-    half = fingers // 2
-    wide = round(width - narrow * half, 3)
-    return (Device(name + "a", kind, f"{wide:g}u", f"{length:g}u", fingers - half, drain, gate, source, "vcore"),
-            Device(name + "b", kind, f"{narrow * half:g}u", f"{length:g}u", half, drain, gate, source, "vcore"))
-
-
 # Six stages stacked, each mirrored over its neighbour. The signal path
 # takes the first two: the preamplifier, then the decision stage with the
 # buffer and inverter beside it, so la, lb, bd and bo never leave one
@@ -616,8 +608,8 @@ xmc1a, xmc1b = halves("xmc1")
 xmc2a, xmc2b = halves("xmc2")
 xm3a, xm3b = halves("xm3")
 xm4a, xm4b = halves("xm4")
-xm11a, xm11b = cross_pair("xm11", 0.29)
-xm12a, xm12b = cross_pair("xm12", 0.29)
+xm11a, xm11b = halves("xm11")
+xm12a, xm12b = halves("xm12")
 xmt1 = pieces("xmt1", 5, 5, 5)
 xmt2 = pieces("xmt2", 4, 5, 5)
 xmr1 = pieces("xmr1", 4, 3)
@@ -630,11 +622,12 @@ comparator = stack("comparator", [
     ], ["vss", "tail1", "fb", "vref", "ibias", "rt", "rd", "-", "pa", "-", "pb", "-", "vcore"]),
     stage("comparator_decision", [
         [tap("ptap", "vss"), xmt2[0], tap("ntap", "vcore"), part("xmr3")],
-        [tap("ptap", "vss"), part("xm7"), part("xm8"), tap("ptap", "vss"),
-         tap("ntap", "vcore"), part("xmf"), part("xm9"), xm11a, xm12b, xm11b, xm12a, part("xm10")],
-        [part("xm13"), part("xmt3"), part("xm14"), part("xm17"), tap("ptap", "vss"),
+        [tap("ptap", "vss"), part("xm7"), part("xm8"), tap("ptap", "vss"), part("xms1"), part("xms2"),
+         tap("ptap", "vss"), tap("ntap", "vcore"), part("xmf"), part("xm9"), xm11a, xm12b, xm11b, xm12a, part("xm10")],
+        [part("xm13"), part("xmt3"), part("xm14"), part("xm17"), tap("ptap", "vss"), part("xmh"),
+         tap("ptap", "vss"),
          part("xm15"), part("xm16"), part("xm18"), tap("ntap", "vcore")],
-    ], ["tail2", "ibias", "pa", "tail3", "pb", "bd", "pass", "bo rd", "bias_ok", "la", "-", "lb"]),
+    ], ["tailh", "vref", "tail2", "ibias", "pa", "tail3", "pb", "bd", "pass", "bo rd", "bias_ok", "la", "-", "lb"]),
     stage("comparator_monitor", [
         [tap("ptap", "vss"), part("xmi3"), part("xmi1"), part("xmr6"), part("xmr5"), part("xmw"),
          tap("ptap", "vss"), tap("ntap", "vcore"), part("xmi4"), part("xmi2"), tap("ntap", "vcore"), part("xmr7"),
