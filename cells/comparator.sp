@@ -28,7 +28,7 @@ XMF la bias_ok vcore vcore sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * HYSTERESIS
 * The output steers XMH's current into pb while pass is high and into pa while it is low, so
 * the trip points sit 2*I(XMH)/gm(XM1) apart. Both are set by ratios to ibias and the tail.
-XMH tailh ibias vss vss sg13_lv_nmos w=0.5u l=11u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 0.3 uA, 4.3 mV at tt
+XMH tailh ibias vss vss sg13_lv_nmos w=0.5u l=10.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 0.3 uA, 4.3 mV at tt
 XMS1 pa vref tailh vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; gate at vref, the midpoint of the pass swing
 XMS2 pb pass tailh vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matches XMS1
 

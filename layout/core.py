@@ -540,7 +540,7 @@ COMPARATOR = {
     "xm14": ("n", 2.4, 0.3, 4, "bo", "lb", "tail3"),
     "xm15": ("p", 0.5, 0.2, 1, "bd", "bd", "vcore"),
     "xm16": ("p", 1, 0.2, 2, "bo", "bd", "vcore"),
-    "xmh": ("n", 0.5, 11, 1, "tailh", "ibias", "vss"),
+    "xmh": ("n", 0.5, 10.5, 1, "tailh", "ibias", "vss"),
     "xms1": ("n", 0.5, 0.5, 1, "pa", "vref", "tailh"),
     "xms2": ("n", 0.5, 0.5, 1, "pb", "pass", "tailh"),
     "xm17": ("n", 0.45, 0.13, 1, "pass", "bo", "vss"),

@@ -104,3 +104,6 @@ On the schematic the new cell is as fast as the old one at ss_hot (3.53 against 
 The delay still needs less wire on la, lb, pa and pb, or a decision stage that slews faster for the same overdrive. The hysteresis spread no longer blocks a change of the decision stage at tt, but its larger part now comes from that stage, so any change there must be checked on the population.
 
 The fourth attempt was not kept (comparator-preamp-ratio-gain.md): it was slower at ss_hot and at ss_cold and did not narrow the population's spread on the drawn block, so the second drawn layout stays, at 5.88 ns at ss_hot.
+
+## Fifth attempt: hysteresis from a steered current (kept)
+The decision stage no longer latches, and the hysteresis comes from a current that the output steers into the preamplifier (comparator-hysteresis-current.md). la no longer has to pull against a cross-coupled load that carries the whole branch current, so the slew limit above is gone, and la and lb carry 8.2 fF of wire on the first drawing of it, against 9.4 fF. The first drawing met 5 ns at ss_hot (4.98 ns) but took 5.39 ns at ss_cold, where la and lb sit near 0.47 V and starve the buffer. Wider decision loads and a buffer of twice the width brought ss_cold to 4.69 ns. The figures of the kept drawing are in comparator-hysteresis-current.md.
