@@ -39,6 +39,8 @@ The three mismatch samples at tt give 4.20 to 4.23 mV and 3.22 to 3.25 ns. Start
 
 The population (signoff sim of signoff/halfrail.toml population at tt, 40 samples, model fit's comparator deck on the extracted comparator) gives 4.05 to 4.44 mV, mean 4.28 mV and standard deviation 0.087 mV, against 2.81 to 6.21 mV for the kept cell in CI. The error after trim is 4.5 to 12.0 mV (codes 4 to 8).
 
+The loop at tt (signoff sim of signoff/halfrail.toml loop, drawn core extracted) regulates at 1.2143 V with 34.0 mV of ripple at 1 mA. The other loop, model and regulation figures were not rerun with this comparator.
+
 The window is now set by the corners, not by mismatch. The least margin is 0.45 mV at ff_cold, and the hysteresis at fb follows gm/I of the input pair, so it rises with temperature by about 1.5 times from ff_cold to ss_hot.
 
 ## Tried and not kept
