@@ -6,10 +6,13 @@ halfrail idle rail currents with the output held above the set point, for the lo
 + bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
 * SUPPLIES AND SOURCES
-vvin vin_src 0 {vdd}
+* The run powers up from zero (uic) and the rails rise in 20 ns, because the
+* operating point of the converter at rest failed in gmin and source stepping
+* at ss_cold and ff_cold (doc/notes/operating-point-power-up.md)
+vvin vin_src 0 pwl(0 0 20n {vdd})
 rvin vin_src vin_l 0.2
 lvin vin_l vin 1n
-vvcore vcore_src 0 {vcore}
+vvcore vcore_src 0 pwl(0 0 20n {vcore})
 rvcore vcore_src vcore 1
 vclk clk_src 0 pulse(0 {vcore} 5n 100p 100p 12.4n 25n)
 rclk clk_src clk 50
@@ -17,7 +20,7 @@ vvref vref_src 0 0.6
 rvref vref_src vref 1k
 * the bias current is drawn from the core supply, so it counts in the rail current
 iibias vcore_src ibias 5u
-ven en_src 0 {vcore}
+ven en_src 0 pwl(0 0 20n {vcore})
 ren en_src en 1k
 vtrim0 trim0 0 {vcore*bit0}
 vtrim1 trim1 0 {vcore*bit1}
@@ -36,7 +39,7 @@ xdut vin vcore 0 vout vref ibias clk en trim0 trim1 trim2 trim3 halfrail
 .options method=gear
 * a 50 ps ceiling on the step: a latch that flips inside a longer step sends
 * Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md)
-.tran 0.5n {tstop} 0 50p
+.tran 0.5n {tstop} 0 50p uic
 
 .control
 save v(xdut.gck) i(vvin) i(vvcore)

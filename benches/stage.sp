@@ -55,6 +55,12 @@ iload vout 0 {iload}
 
 * start near the loaded output, Cfly parked across it
 .ic v(vout)={vstart} v(xdut.xstage.ct)={vstart} v(xdut.xstage.cb)=0
+* The rest state of the clock-low phase as a starting guess: without it the
+* operating point failed in gmin and source stepping at ff_cold
+* (doc/notes/operating-point-power-up.md)
+.nodeset v(xdut.p1)=0 v(xdut.p1b)={vcore} v(xdut.p2)={vcore} v(xdut.p2b)=0 v(xdut.gck)=0
++ v(xdut.ok)={vcore} v(xdut.okb)=0 v(xdut.h1)=0 v(xdut.h1b)={vdd} v(xdut.h2)={vdd} v(xdut.h2b)=0
++ v(xdut.hok)={vdd} v(xdut.hokb)=0 v(xdut.g1)={vdd} v(xdut.g2)=0 v(xdut.g3)={vdd} v(xdut.g3s)={vdd} v(xdut.g4)={vdd}
 .options method=gear
 * a 50 ps ceiling on the step: a latch that flips inside a longer step sends
 * Newton to kilovolts and the PSP models to NaN (doc/notes/loop-convergence.md)
