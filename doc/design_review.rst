@@ -227,9 +227,9 @@ flipping.
    * - E9
      - The preamplifier gain rested on a 0.5 uA difference of currents, so the population's hysteresis spread from 2.81 to 6.21 mV
      - high
-     - A preamplifier whose gain follows size ratios, drawn common-centroid with dummies, was built and measured. A split by device group put most of the spread in the decision stage's cross-coupled loads
-     - open: the redesign narrowed the schematic spread (sigma 0.53 to 0.40 mV) but not the drawn block's (3.25 to 6.00 mV on 8 samples), and cost delay at both slow corners, so it was not kept (doc/notes/comparator-preamp-ratio-gain.md); comparator_delay stays at 5.88 ns at ss_hot after four attempts
-     - population_hysteresis_min/max on 40 samples (pending); comparator_delay in signoff/comparator.toml (pending)
+     - A preamplifier whose gain follows size ratios was built first and not kept, because a split by device group put most of the spread in the decision stage's cross-coupled loads. The kept comparator takes its hysteresis from a current mirrored from ibias and steered by pass into one side of the preamplifier, so the trip points sit 2 I/gm of the input pair apart. The decision stage no longer latches (its cross-coupled loads are half its diodes), so its mismatch moves the offset only
+     - fixed: population 4.05 to 4.44 mV on 40 samples (standard deviation 0.087 mV), comparator_delay 4.85 ns at ss_hot against 5 ns, the fifth attempt, hysteresis 3.45 to 5.24 mV over the corners (signoff sim of the population and signoff run of signoff/comparator.toml, extracted; doc/notes/comparator-hysteresis-current.md). The cost is 5938 um2 against 4892 um2 and more current in the pass state
+     - population_hysteresis_min/max on 40 samples; comparator_delay and the hysteresis rows in signoff/comparator.toml
    * - E10
      - vout_detect's tail was a 1u/1u finger of a 1u/5u mirror, so it carried about 5 uA
      - low
