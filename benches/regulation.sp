@@ -36,6 +36,14 @@ iload vout 0 pwl(0 0 {tload} 0 {tload+100n} 5m {t2} 5m {t2+100n} 2m {t1} 2m {t1+
 + {t05} 1m {t05+100n} 0.5m {teff} 0.5m {teff+100n} 5m)
 
 .ic v(vout)={vstart} v(xdut.xstage.ct)={vstart} v(xdut.xstage.cb)=0
+* The rest state of the clock-low phase as a starting guess for the sample
+* runs, which start from an operating point: without it the operating point of
+* mismatch sample 2 at code 6 failed in gmin and source stepping
+* (doc/notes/operating-point-power-up.md). The start-up run takes no operating
+* point (uic), so it does not use this.
+.nodeset v(xdut.p1)=0 v(xdut.p1b)={vcore} v(xdut.p2)={vcore} v(xdut.p2b)=0 v(xdut.gck)=0
++ v(xdut.ok)={vcore} v(xdut.okb)=0 v(xdut.h1)=0 v(xdut.h1b)={vdd} v(xdut.h2)={vdd} v(xdut.h2b)=0
++ v(xdut.hok)={vdd} v(xdut.hokb)=0 v(xdut.g1)={vdd} v(xdut.g2)=0 v(xdut.g3)={vdd} v(xdut.g3s)={vdd} v(xdut.g4)={vdd}
 * KLU gave the loop's means and ripples of Sparse 1.3 within 0.1 mV at tt,
 * ss_hot and ff_cold in about 12 % less CPU
 .options method=gear klu

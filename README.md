@@ -21,51 +21,51 @@ The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.65 pF i
 
 ## Results
 
-The transistor figures below are from the CI run of commit 158c2a6 on a clean clone with an empty HOME (.ci/run, 8 cores, 4171 s), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. That run ended in SIGNOFF FAIL for halfrail, because the regulation bench's corner run at ss_hot found a single burst in its 0.5 mA window (doc/notes/regulation-window-scaling.md). The windows went back to those of ff_cold at every corner in a36aec7, and the ss_hot corner run was repeated with `signoff sim` (`signoff sim signoff/halfrail.toml regulation --corner ss_hot --samples 0` on a36aec7, whose figures stand in the table); the whole CI was not run again on that change, and the regulation figures at tt, ss_cold and on the samples below come from the shorter windows of 158c2a6. clock_gate and comparator ended SIGNOFF OPEN with only their pending rows failing, divider and nonoverlap SIGNOFF PASS, and every planted fault with an entry was caught. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
+The transistor figures below are from the CI run of commit e7cf130 on a clean clone with an empty HOME (.ci/run, 8 cores), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. In that run clock_gate, comparator, divider and nonoverlap ended SIGNOFF PASS, make test and make loop passed, and halfrail failed on one run only: the regulation bench's mismatch sample 2 fell back to a transient operating point and gave no value, so its two sample rows were not measured there (doc/notes/operating-point-power-up.md). The regulation deck now starts its sample runs from a nodeset of the rest state, and the sample rows below come from `signoff sim signoff/halfrail.toml regulation --corner tt` on that change; the whole CI was not run again on it. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. signoff labels a whole-converter row "on the schematic" because part of the netlist is schematic. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
 
 | Row | Limit | Result, worst first | Margin | Status |
 |---|---|---|---|---|
-| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1955 V (ss_hot, 5 mA) to 1.2107 V (ff_cold, 0.5 mA), extracted core | 19.5 and 13.3 mV | met |
-| Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1920 V (sample 2) to 1.2067 V (sample 1), extracted core | 16.0 and 17.3 mV | met |
-| Error after trim, 40 samples at tt | at most 24 mV | 2.67 to 8.59 mV (sample 12), model | 15.4 mV | met |
-| Model against transistors, mean at 1 mA, code 8 | at most 10 mV | 0.79 mV (ss_hot), 0.10 to 0.45 mV elsewhere; model and extracted core | 9.2 mV | met |
-| Model against transistors, mean at 5 mA (own) | at most 10 mV | 3.14 mV (tt) | 6.9 mV | met |
-| Model against transistors, ripple at 1 and 5 mA (own) | at most 20 % | 3.5 % at 1 mA and 8.6 % at 5 mA (ss_hot) | 11.4 points | met |
-| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | 55.0 mV (ff_cold), 53.4 mV (tt), extracted core | 45.0 mV | met, goal missed |
-| Efficiency, 3.3 V, 5 mA, both rails | at least 55 % (goal 65 % at tt) | 62.6 % (ss_hot) to 63.8 % (ff_cold), 63.7 % at tt, extracted core | 7.6 points | met, goal missed |
-| No-load current, 3.63 V, tt | at most 80 uA | 60.95 uA, extracted core | 19.0 uA | met |
-| Undershoot, 0.5 to 5 mA step | at most 100 mV | 37.4 mV (ff_cold), extracted core | 62.6 mV | met |
-| Start-up into 240 Ohm | within 5 us, at most 1.30 V | 1.13 us (ss_hot), peak 1.227 V (ff_cold), extracted core | 3.87 us, 73 mV | met |
-| Stage output resistance, ss_hot | at most 60 Ohm | 41.15 Ohm, schematic stage with the extracted non-overlap and clock gate; 40.1 Ohm in the model's fit | 18.9 Ohm | met |
-| Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.2112 (ss_hot) to 1.2209 V (ff_cold), extracted core | 24.1 mV | met |
+| Mean vout after trim, 0.5 to 5 mA | 1.176 to 1.224 V | 1.1869 V (tt, 5 mA) to 1.2119 V (ff_cold, 0.5 mA), extracted core | 10.9 and 12.1 mV | met |
+| Same, three mismatch samples at tt | 1.176 to 1.224 V | 1.1890 V (sample 1) to 1.2068 V (sample 3), extracted core; from the repeated regulation bench, see above | 12.9 and 17.2 mV | met |
+| Error after trim, 40 samples at tt | at most 24 mV | 4.63 to 12.06 mV (sample 12), model | 11.9 mV | met |
+| Model against transistors, mean at 1 mA, code 8 | at most 10 mV | 1.71 mV (ss_cold), 0.25 to 0.8 mV elsewhere; model and extracted core | 8.3 mV | met |
+| Model against transistors, mean at 5 mA (own) | at most 10 mV | 1.51 mV (ff_cold) | 8.5 mV | met |
+| Model against transistors, ripple at 1 and 5 mA (own) | at most 20 % | 5.3 % at 1 mA (ss_cold) and 8.8 % at 5 mA (ss_hot) | 11.2 points | met |
+| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | 52.5 mV (ff_cold), extracted core | 47.5 mV | met, goal missed |
+| Efficiency, 3.3 V, 5 mA, both rails | at least 55 % (goal 65 % at tt) | 62.4 % (ss_hot) to 63.8 % (ff_cold), 63.3 % at tt, extracted core | 7.4 points | met, goal missed |
+| No-load current, 3.63 V, tt | at most 80 uA | 66.3 uA, extracted core | 13.7 uA | met |
+| Undershoot, 0.5 to 5 mA step | at most 100 mV | 31.9 mV (ss_hot), extracted core | 68.1 mV | met |
+| Start-up into 240 Ohm | within 5 us, at most 1.30 V | 1.15 us (ss_hot), peak 1.228 V (ff_cold), extracted core | 3.85 us, 72 mV | met |
+| Stage output resistance, ss_hot | at most 60 Ohm | 41.19 Ohm, schematic stage with the extracted non-overlap and clock gate; 40.19 Ohm in the model's fit | 18.8 Ohm | met |
+| Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.2054 (ss_cold) to 1.2221 V (ff_cold), extracted core | 22.9 mV | met |
 | Comparator start-up | at most 1 us | 0.095 us (ss_cold), extracted | 0.9 us | met |
-| Comparator delay, 5 mV beyond the trip (own) | at most 5 ns | 5.88 ns (ss_hot), 4.94 ns ss_cold, 4.50 ns tt, 3.66 ns ff_cold, extracted | -0.88 ns | open, four attempts |
-| Comparator delay, three samples at tt (own) | at most 5 ns | 4.43 to 4.79 ns, extracted | 0.21 ns | met |
-| Comparator hysteresis at fb (own, also three samples) | 3 to 6 mV | 3.79 (ff_cold) to 4.72 mV (ss_hot), samples 3.88 to 5.51 mV, extracted | 0.49 mV (sample 1) | met |
-| Comparator hysteresis, 40 population samples at tt (own) | 3 to 6 mV | 2.81 to 6.21 mV, extracted comparator in the model's fit | -0.21 mV | open |
-| Comparator noise at fb, estimate from .noise (own) | at most 0.3 mV rms | 0.295 mV (ss_hot), extracted | 0.005 mV | met (estimate) |
+| Comparator delay, 5 mV beyond the trip (own) | at most 5 ns | 4.85 ns (ss_hot), 4.71 ns ss_cold, 3.28 ns tt, 2.37 ns ff_cold, extracted | 0.15 ns | met |
+| Comparator delay, three samples at tt (own) | at most 5 ns | 3.22 to 3.25 ns, extracted | 1.75 ns | met |
+| Comparator hysteresis at fb (own, also three samples) | 3 to 6 mV | 3.45 (ff_cold) to 5.24 mV (ss_hot), samples 4.20 to 4.23 mV, extracted | 0.45 mV (ff_cold) | met |
+| Comparator hysteresis, 40 population samples at tt (own) | 3 to 6 mV | 4.05 to 4.44 mV, extracted comparator in the model's fit | 1.05 mV | met |
+| Comparator noise at fb, estimate from .noise (own) | at most 0.3 mV rms | 0.290 mV (ss_hot), extracted | 0.010 mV | met (estimate) |
 | Output capacitance, unit deck (own) | at least 9.0 nF | 9.16 nF (ss_hot) | 0.16 nF | met |
 | Capacitance on vout from the droop in the loop (own) | at least 9.2 nF | 9.36 nF (ss_hot), extracted core | 0.16 nF | met |
 | Input decoupling, unit deck (own) | at least 3.0 nF | 3.21 nF (ss_hot) | 0.21 nF | met |
 | Recovery after en low for 1 us at 5 mA (own) | at most 5 us | 1.06 us (ss_hot), extracted core | 3.9 us | met |
-| Dead time at the switch gates, also with the S3 request 0.5 ns early (own) | 0.3 to 1.5 ns | 0.405 (ff_cold) to 1.292 ns (ss_hot), each switch judged from its own source side | 0.105 and 0.208 ns | met |
+| Dead time at the switch gates, also with the S3 request 0.5 ns early (own) | 0.3 to 1.5 ns | 0.408 (ff_cold) to 1.291 ns (ss_hot), each switch judged from its own source side | 0.108 and 0.209 ns | met |
 | Overlap charge of a phase change, also with S3 early (own) | at most 0.1 pC | 1.3e-4 pC (ss_hot) | 0.1 pC | met |
 | Bottom plate, every cycle passed (own) | at least -0.3 V | -0.159 V (ss_cold, S3 early) | 0.14 V | met |
 | Bottom plate at start-up (own) | at least -0.3 V | -0.159 V (ss_cold), extracted core | 0.141 V | met |
-| vcore ramped in 100 ns and in 10 us, en tied to vcore, ff_cold and ss_cold (own) | peak at most 1.30 V; mean at 2 mA after the ramp 1.176 to 1.224 V | peak 1.247 V (ff_cold, 100 ns); after the ramp 1.2085 V (ss_cold) to 1.2180 V (ff_cold), extracted core | 53 mV; 32.5 and 6.0 mV | met |
+| vcore ramped in 100 ns and in 10 us, en tied to vcore, ff_cold and ss_cold (own) | peak at most 1.30 V; mean at 2 mA after the ramp 1.176 to 1.224 V | peak 1.280 V (ff_cold, 10 us); after the ramp 1.2092 V (ss_cold) to 1.2203 V (ff_cold), extracted core | 20 mV; 33.2 and 3.7 mV | met |
 | vin alone, ramped in 1 us and in 100 ns, vcore at 0 V (own) | vout at most 0.1 V; shifter outputs and switch gate drive at most 0.3 V | 2.6 uV; 1.1 mV and 1.1 mV | 0.1 V; 0.3 V | met |
 | Input transient at ff_cold, start-up and shorted output (own) | at most 3.99 V | 3.69 V at the cell, 3.83 V across an hv device | 0.16 V | met |
-| Clock gate, pass and en edges on a 0.25 ns grid (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.7 mV (ff_cold); 11.81 ns (ss_hot), extracted, sense-amplifier gate (`signoff run signoff/clock_gate.toml -j 2`, not yet in CI) | 95 mV; 1.3 ns | met |
-| Clock gate, same edges bisected to the latch's balance point (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.8 mV (ff_cold); 11.53 ns (ss_cold), extracted, same run | 95 mV; 1.0 ns | met |
+| Clock gate, pass and en edges on a 0.25 ns grid (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.7 mV (ff_cold); 11.81 ns (ss_hot), extracted | 95 mV; 1.3 ns | met |
+| Clock gate, same edges bisected to the balance point of its sense amplifier (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.8 mV (ff_cold); 11.53 ns (ss_cold), extracted | 95 mV; 1.0 ns | met |
 
-Every open row is listed in signoff/pending with its reason. The drawn comparator misses its 5 ns delay at ss_hot after four recorded attempts (doc/notes/layout-comparator-delay.md), and its hysteresis spreads over 2.81 to 6.21 mV on the population, mostly from the decision stage's cross-coupled loads (doc/notes/comparator-preamp-ratio-gain.md). The clock gate's transmission-gate latch, which left runts and slivers of p1 when bisected to its balance point, is now a sense amplifier cut from its inputs after the edge (doc/notes/clock-gate-late-decision.md); its filter fault is a listed miss. The efficiency goal of 65 % was met with S4 at 450 um, but at 14 mV of start-up plate margin, so S4 stays at 900 um (doc/notes/stage-s4-resize.md). doc/crossings.rst has the crossings of the specification's ranges and the comparator bench on 40 samples at ss_cold.
+Every open row is listed in signoff/pending with its reason. The comparator takes its hysteresis from a current steered into its preamplifier, so the population's spread is set by mirror ratios and the input pair, and it meets its 5 ns delay at every corner (doc/notes/comparator-hysteresis-current.md). The clock gate's transmission-gate latch, which left runts and slivers of p1 when bisected to its balance point, is now a sense amplifier cut from its inputs after the edge (doc/notes/clock-gate-late-decision.md); its filter fault is a listed miss. The efficiency goal of 65 % was met with S4 at 450 um, but at 14 mV of start-up plate margin, so S4 stays at 900 um (doc/notes/stage-s4-resize.md). doc/crossings.rst has the crossings of the specification's ranges, run on an earlier comparator.
 
 ### Drawn core
 
 | Block | Area | Checks |
 |---|---|---|
 | divider | 16443 um2 | DRC clean, LVS match, divider_step and divider_flat met on extraction, layout fault caught |
-| comparator | 4892 um2 | DRC clean, LVS match, hysteresis and start-up met on extraction, delay open |
+| comparator | 5938 um2 | DRC clean, LVS match, delay, hysteresis, noise and start-up met on extraction |
 | clock_gate | 1024 um2 | DRC clean, LVS match, no runt and full phase met on extraction on the grid sweep and bisected to the balance point |
 | nonoverlap | 786 um2 | DRC clean, LVS match, dead time met on extraction |
 
@@ -75,7 +75,7 @@ Every open row is listed in signoff/pending with its reason. The drawn comparato
 
 The model bench fits the loop model at each corner from its own block runs (a stage run into a held output for rout, the charge a pulse and the gck-to-switch latency, the comparator's trip points and delay, the idle converter's rail currents, the divider's ratio at every code, the one-unit capacitor deck), then runs one transistor loop and the model at 1 mA and code 8 and prints the difference of their means (model.vout_error_mv), and a load sweep at 3.3 V for the datasheet. The population bench trims each of 40 mismatch samples on the model: the sample's comparator, divider and stage are simulated, the model reads the output at 25 C, 3.3 V, vcore 1.2 V and 1 mA, halfrail/trim.py picks the code from that measurement file, and the code is held for 0.5 to 5 mA. The three transistor samples of the regulation bench use the same script. tests/test_population.py proves the trim on the model with offsets of +15 and -15 mV at fb (five codes each way) and with offsets that push the code past 0 and 15, which the script reports, and a garbled or missing measurement file fails.
 
-In the CI run of cc42177 the model agreed with the transistor loop within 1.18 to 7.39 mV (worst at ss_cold), and the population's error after trim, the largest over 0.5 to 5 mA at tt, ran from 6.0 to 14.9 mV against 6.1 to 24.1 mV before (codes 5 to 8). Most of what is left after trim is the load regulation from 0.5 to 5 mA, not the trim step. The datasheet's curves are drawn from the same run (`make datasheet`).
+In the CI run of e7cf130 the model agreed with the transistor loop within 0.25 to 1.71 mV at 1 mA (worst at ss_cold) and within 1.51 mV at 5 mA, and the population's error after trim, the largest over 0.5 to 5 mA at tt, ran from 4.6 to 12.1 mV, against 5.6 to 27.7 mV before trim (code 8). Most of what is left after trim is the load regulation from 0.5 to 5 mA, not the trim step. The datasheet's curves are drawn from the same run (`make datasheet`).
 
 ### Planted faults
 

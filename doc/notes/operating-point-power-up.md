@@ -21,3 +21,7 @@ This is the failure of doc/notes/regulation-ss-cold-operating-point.md and opera
 - model_idle powers up from zero with uic, and the rails and en rise in 20 ns, as the regulation start-up run does. Its output is held by a source and its window starts at 0.2 us. The fitted idle currents moved by less than the change of comparator explains (model bench at four corners).
 - The stage deck can't use uic, because the .ic on vout is not kept there (vout started at 0.3 mV, and the start check failed it at tt, ss_hot and ff_cold). It gets a .nodeset of the clock-low rest state instead: p2 high, p1 low, the shifters' latches and the switch gates as at rest. This is only a starting guess. The operating point is still solved, and at ff_cold it now converges in dynamic gmin stepping.
 - After both changes, every deck in the table converged at every corner and sample. The population's stage and gate decks converged on all 40 samples at tt.
+
+## Missed by the check
+
+The CI run of e7cf130 then lost the regulation bench's mismatch sample 2: its run of the four loads, which starts from an operating point at the trim code it picked (6, vout at 1.178 V), fell back to a transient one. The check above had run that deck only at code 8 from 0 V. The regulation deck now carries the same nodeset of the rest state as the stage deck. On a copy of the failing run the operating point converged in dynamic gmin stepping with it and fell back without it. `signoff sim signoff/halfrail.toml regulation --corner tt` then finished the corner run and all three samples (1.1890 to 1.2068 V). The start-up runs take no operating point (uic), so the nodeset does not touch them, and the tt corner run gave the CI run's figures.
