@@ -2,78 +2,77 @@ CPU budgets
 ===========
 
 The specification aims CI at 30 minutes on 8 cores. It is not reached: the CI
-run of 158c2a6 on a clean clone with an empty HOME took 4171 s (70 minutes).
-The figures below are wall times of single runs in that run, read from the run
-folders' file times (first file to last), with six ngspice runs of the whole
-converter and two of the drawn blocks sharing the 8 cores, each on one thread.
+run of e7cf130 on a clean clone with an empty HOME took 4242 s (71 minutes),
+against 4171 s for 158c2a6. The figures below are wall times of single runs in
+that run, read from the run folders' file times (first file to last), with six
+ngspice runs of the whole converter, two of the clock gate and one of the other
+drawn blocks sharing the 8 cores, each on one thread.
 
 The whole-converter decks whose figures are means, ripples, peaks and recovery
 times (loop, regulation, load step, enable gap, vin alone) run with a 70 ps
 ceiling on the time step; the stage, core-rail ramp, input and no-load decks
 and the model's block decks keep 50 ps (doc/notes/loop-convergence.md). The
-loop, regulation and core-rail ramp decks run on KLU, which gave the figures
-of Sparse 1.3 (the loop deck within 0.1 mV at tt, ss_hot and ff_cold; the
-100 ns and 10 us ramps at ff_cold to the fourth digit).
+loop, regulation and core-rail ramp decks run on KLU.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench (signoff/halfrail.toml)
      - Runs in CI
-     - Wall time a run
+     - Longest run
      - Sum
    * - regulation (trim read, then start-up, four loads and efficiency; samples: trim read and loads)
      - 7
-     - 9 to 16 min
-     - 87 min
-   * - population (comparator, divider, clock gate, stage and units decks a sample, nine model runs)
+     - 20.3 min
+     - 113 min
+   * - population (stage, comparator, clock gate, divider and units decks a sample, four to eight model runs)
      - 40
-     - 1.5 to 1.8 min
+     - 1.9 min
      - 67 min
    * - vcore_ramp_slow (11.05 us at ff_cold and ss_cold)
      - 2
-     - 18 to 19 min
-     - 37 min
+     - 19.0 min
+     - 38 min
    * - model (block runs at the corner and at 3.3 V, 1 mA and 5 mA transistor loops, the model)
      - 4
-     - 7 to 8.5 min
-     - 31 min
+     - 8.5 min
+     - 32 min
    * - enable_gap
      - 4
-     - 5 to 7 min
-     - 25 min
+     - 7.0 min
+     - 26 min
    * - loop
      - 4
-     - 3.5 to 4.2 min
-     - 16 min
-   * - vin_alone, loadstep, stage, stage_s3_early, vcore_ramp, noload, input_transient, input_short, units, comparator_startup
+     - 4.6 min
+     - 17 min
+   * - vin_alone, loadstep, stage, stage_s3_early, vcore_ramp, noload, input_transient, input_short, units, comparator_startup, model_fit
      - 34
-     - under 5.2 min
-     - 61 min
+     - 5.4 min
+     - 65 min
 
-The spec check of signoff/halfrail.toml summed about 324 minutes of runs and
-took 3349 s; its four faults took 601 s. The tests took about 3 minutes and
-the layout under a minute. The drawn blocks' configurations ran beside it on
-two cores: clock_gate 740 s of spec (gate_edges with its bisection, 31 runs a
-corner), comparator 434 s (with its mismatch samples and the noise estimate,
-moved there from halfrail.toml), divider and nonoverlap a few minutes each.
-The sense-amplifier clock gate adds a [[fault]] that reruns gate_edges at every
-corner. In `signoff run signoff/clock_gate.toml -j 2` on this machine (not the
-CI run) its spec took 861 s and the fault 924 s.
+The spec check of signoff/halfrail.toml summed about 376 minutes of runs and
+took 3659 s; its four faults took 567 s. make test (about 4 minutes) and make
+loop now run beside the signoff runs. The clock gate's configuration, with the
+bisection of gate_edges and its new fault, ran on two cores of its own, and the
+comparator, divider and non-overlap configurations on one more; all four ended
+within 25 minutes, well before the whole converter.
 
-What changed since the 3613 s run of cc42177: halfrail.toml no longer repeats
-the comparator, gate_edges, phases and divider rows that the block
-configurations judge on the same extraction; KLU; a start-up window 0.5 us
-shorter; the block configurations beside the whole converter. What was added:
-the model's 5 mA loop and its 3.3 V fit (about 11 more minutes of runs), the
-clock gate deck in the population (about 15), the S3-early stage deck (11),
-the bisection in gate_edges, and two more faults. Load windows scaled to each
-corner's pulse spacing were tried and dropped, because at ss_hot a window held
-a single burst (doc/notes/regulation-window-scaling.md); with them back at the
-ff_cold length the ss_cold and ss_hot corner runs each take about 3 minutes
-more than in this run.
+What changed since the run of 158c2a6:
 
-What is left: the regulation bench and the population are half of the CPU,
-and the 10 us ramp starts late in signoff's order and ends the spec check. 30
-minutes on 8 cores needs the sum of runs near 200 minutes. On a 2-core machine
-the same CI would take over two hours, past CI's limit.
+- The model's rout row and the S2 fault read a fit-only bench (model_fit, 0.3
+  minutes) instead of the whole model bench (8.5 minutes).
+- The population makes each model run once for its inputs and load (the trim
+  reading is the untrimmed 1 mA point at tt, and a sample trimmed to code 8
+  holds the untrimmed points), and the model steps at 20 ps, which gave the
+  10 ps figures within 0.01 mV at half the run time.
+- The tests and make loop run beside the signoff runs instead of before them.
+- Against these savings, the regulation corner runs grew from 87 to 113
+  minutes with the new comparator and clock gate, in which the solver takes
+  more steps. We did not look into which block costs the steps.
+
+What is left: signoff starts the runs in the order of the rows, so the locked
+rows' benches (regulation, population, model) start first and the 10 us ramp,
+the longest single run, starts after 37 minutes and ends the spec check. The
+spec check is close to its CPU floor on six cores (376 minutes over 6 is 63
+minutes). 30 minutes on 8 cores needs the sum of runs near 200 minutes. On a
+2-core machine the same CI would take over three hours.

@@ -245,8 +245,8 @@ flipping.
    * - E12
      - CI took 3648 s against the specification's 30 minutes
      - medium
-     - halfrail.toml no longer repeats the rows that the block configurations judge (comparator, gate_edges, phases, divider); the start-up window is shorter; KLU in the loop, regulation and core-rail ramp decks; the block configurations run beside the whole converter. Windows scaled to each corner's pulse spacing were tried and dropped (doc/notes/regulation-window-scaling.md)
-     - open: the CI run of 158c2a6 took 4171 s, with the model's 5 mA loop, the population's clock-gate deck, the S3-early deck and the gate_edges bisection added (doc/budgets.rst)
+     - halfrail.toml no longer repeats the rows that the block configurations judge (comparator, gate_edges, phases, divider); the start-up window is shorter; KLU in the loop, regulation and core-rail ramp decks; the block configurations, the tests and make loop run beside the whole converter; the model's rout row reads a fit-only bench; the population makes each model run once; the model steps at 20 ps. Windows scaled to each corner's pulse spacing were tried and dropped (doc/notes/regulation-window-scaling.md)
+     - open: the CI run of e7cf130 took 4242 s. The savings were taken up by the regulation runs of the new comparator and clock gate (87 to 113 minutes), and the 10 us ramp starts late in signoff's order (doc/budgets.rst)
      - timed CI run, doc/budgets.rst
    * - E13
      - The comparator bench had no step ceiling, and 3 of 40 mismatch runs at a slow corner stopped in the solver
