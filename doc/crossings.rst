@@ -209,3 +209,26 @@ Eight samples fall under 3 mV of hysteresis and one rises above 6 mV, and 19
 of the 40 miss the 5 ns delay. CI judges the mismatch rows at tt only, on
 three samples, so it does not see this; the population rows on 40 samples at
 tt (signoff/pending) are the gate that does.
+
+Comparator with the steered hysteresis current
+----------------------------------------------
+
+The comparator bench of signoff/comparator.toml was run again at the four
+crossings on the steered-hysteresis comparator (extracted), with a copy of that
+configuration plus the two passive corners in build/xcomp (``signoff sim ...
+comparator --samples 0``; vdd is not moved, because the deck runs on vcore
+alone). Every row was met, including the ff devices at 105 C on the low rails,
+which the earlier comparator missed at 5.37 ns.
+
+================== ========== ============== =========== ======
+Crossing           Delay      Hysteresis     Limit       Status
+================== ========== ============== =========== ======
+ss_cold_high       2.99 ns    3.41 mV        5 ns, 3-6   met
+ff_hot_low         3.40 ns    5.03 mV        5 ns, 3-6   met
+ss_passives_fast   4.71 ns    3.65 mV        5 ns, 3-6   met
+ff_passives_slow   2.37 ns    3.45 mV        5 ns, 3-6   met
+================== ========== ============== =========== ======
+
+The passive crossings give the figures of ss_cold and ff_cold to the last
+digit, because no passive sits in the comparator's signal path. The other
+blocks' crossings were not run again on the sense-amplifier clock gate.
