@@ -58,7 +58,7 @@ The transistor figures below are from the CI run of commit e7cf130 on a clean cl
 | Clock gate, pass and en edges on a 0.25 ns grid (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.7 mV (ff_cold); 11.81 ns (ss_hot), extracted | 95 mV; 1.3 ns | met |
 | Clock gate, same edges bisected to the balance point of its sense amplifier (own) | runt at most 0.1 V, p1 at least 10.5 ns | 4.8 mV (ff_cold); 11.53 ns (ss_cold), extracted | 95 mV; 1.0 ns | met |
 
-Every open row is listed in signoff/pending with its reason. The comparator takes its hysteresis from a current steered into its preamplifier, so the population's spread is set by mirror ratios and the input pair, and it meets its 5 ns delay at every corner (doc/notes/comparator-hysteresis-current.md). The clock gate's transmission-gate latch, which left runts and slivers of p1 when bisected to its balance point, is now a sense amplifier cut from its inputs after the edge (doc/notes/clock-gate-late-decision.md); its filter fault is a listed miss. The efficiency goal of 65 % was met with S4 at 450 um, but at 14 mV of start-up plate margin, so S4 stays at 900 um (doc/notes/stage-s4-resize.md). doc/crossings.rst has the crossings of the specification's ranges, run on an earlier comparator.
+Every open row is listed in signoff/pending with its reason. The comparator takes its hysteresis from a current steered into its preamplifier, so the population's spread is set by mirror ratios and the input pair, and it meets its 5 ns delay at every corner (doc/notes/comparator-hysteresis-current.md). The clock gate's transmission-gate latch, which left runts and slivers of p1 when bisected to its balance point, is now a sense amplifier cut from its inputs after the edge (doc/notes/clock-gate-late-decision.md); its filter fault is a listed miss. The efficiency goal of 65 % was met with S4 at 450 um, but at 14 mV of start-up plate margin, so S4 stays at 900 um (doc/notes/stage-s4-resize.md). doc/crossings.rst has the crossings of the specification's ranges, run on the first drawn core, with the present comparator run again at all four.
 
 ### Drawn core
 
