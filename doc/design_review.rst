@@ -254,3 +254,9 @@ flipping.
      - A 1 ns ceiling on the triangle and the bias-monitor ramp, which moved the figures by at most 0.007 mV and 0.023 ns
      - fixed: every one of 40 samples at ss_cold finished, on the kept comparator and on the fourth attempt. The same run shows the spread of E9 at ss_cold: hysteresis 2.31 to 6.14 mV and delay 4.39 to 5.36 ns (doc/crossings.rst)
      - comparator bench, 40 samples at ss_cold outside CI
+   * - E14
+     - The ripple and undershoot maxima were not worst cases, because no corner pairs 3.63 V with 1.08 V and the undershoot's mean includes the charge-up
+     - medium
+     - The README and datasheet narrow both claims
+     - documented, benches unchanged
+     - README results, doc/datasheet.rst

@@ -31,10 +31,10 @@ The transistor figures below are from the CI run of commit e7cf130 on a clean cl
 | Model against transistors, mean at 1 mA, code 8 | at most 10 mV | 1.71 mV (ss_cold), 0.25 to 0.8 mV elsewhere; model and extracted core | 8.3 mV | met |
 | Model against transistors, mean at 5 mA (own) | at most 10 mV | 1.51 mV (ff_cold) | 8.5 mV | met |
 | Model against transistors, ripple at 1 and 5 mA (own) | at most 20 % | 5.3 % at 1 mA (ss_cold) and 8.8 % at 5 mA (ss_hot) | 11.2 points | met |
-| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | 52.5 mV (ff_cold), extracted core | 47.5 mV | met, goal missed |
+| Ripple, 0.5 to 5 mA | at most 100 mV (goal 50 mV) | 52.5 mV (ff_cold), extracted core. This is the largest over the four corners only. Ripple is larger at a slow process with a 3.63 V input and a 1.08 V core rail, which no corner covers | 47.5 mV | met, goal missed |
 | Efficiency, 3.3 V, 5 mA, both rails | at least 55 % (goal 65 % at tt) | 62.4 % (ss_hot) to 63.8 % (ff_cold), 63.3 % at tt, extracted core | 7.4 points | met, goal missed |
 | No-load current, 3.63 V, tt | at most 80 uA | 66.3 uA, extracted core | 13.7 uA | met |
-| Undershoot, 0.5 to 5 mA step | at most 100 mV | 31.9 mV (ss_hot), extracted core | 68.1 mV | met |
+| Undershoot, 0.5 to 5 mA step | at most 100 mV | 31.9 mV (ss_hot), extracted core. It is taken against the mean of the first skip cycle after a start at 1.19 V, not against settled regulation, so it understates the dip from settled regulation | 68.1 mV | met |
 | Start-up into 240 Ohm | within 5 us, at most 1.30 V | 1.15 us (ss_hot), peak 1.228 V (ff_cold), extracted core | 3.85 us, 72 mV | met |
 | Stage output resistance, ss_hot | at most 60 Ohm | 41.19 Ohm, schematic stage with the extracted non-overlap and clock gate; 40.19 Ohm in the model's fit | 18.8 Ohm | met |
 | Loop regulates, code 8, 1 mA | 1.155 to 1.245 V | 1.2054 (ss_cold) to 1.2221 V (ff_cold), extracted core | 22.9 mV | met |
