@@ -21,7 +21,7 @@ The output capacitor is a 25 um unit of MIM stacked over hv MOS decap (2.65 pF i
 
 ## Results
 
-The transistor figures below are from the CI run of commit e7cf130 on a clean clone with an empty HOME (.ci/run, 8 cores), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. In that run clock_gate, comparator, divider and nonoverlap ended SIGNOFF PASS, make test and make loop passed, and halfrail failed on one run only: the regulation bench's mismatch sample 2 fell back to a transient operating point and gave no value, so its two sample rows were not measured there (doc/notes/operating-point-power-up.md). The regulation deck now starts its sample runs from a nodeset of the rest state, and the sample rows below come from `signoff sim signoff/halfrail.toml regulation --corner tt` on that change; the whole CI was not run again on it. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. signoff labels a whole-converter row "on the schematic" because part of the netlist is schematic. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
+The transistor figures below are from the CI run of commit e7cf130 on a clean clone with an empty HOME (.ci/run, 8 cores), at the four locked corners and, where a row says so, on three fixed-seed mismatch samples at tt. In that run clock_gate, comparator, divider and nonoverlap ended SIGNOFF PASS, make test and make loop passed, and halfrail failed on one run only: the regulation bench's mismatch sample 2 fell back to a transient operating point and gave no value, so its two sample rows were not measured there (doc/notes/operating-point-power-up.md). The regulation deck now starts its sample runs from a nodeset of the rest state, and the sample rows below come from `signoff sim signoff/halfrail.toml regulation --corner tt` on that change. The CI run of b472434, which carries that change, gave the same figures for every row of the whole converter below, and every configuration there ended SIGNOFF PASS. The comparator, divider, clock gate and non-overlap generator are simulated from their drawn layouts (C-only extraction, "extracted core"); the power stage, drivers, level shifters and output detector from the schematic, with junction areas and estimated wire, grid and bottom-plate loads. signoff labels a whole-converter row "on the schematic" because part of the netlist is schematic. Model rows come from the real-number model fitted at each corner in the same run. Margins are to the limit at the worst corner.
 
 | Row | Limit | Result, worst first | Margin | Status |
 |---|---|---|---|---|
